@@ -13,7 +13,7 @@ corner_ss := ss_cold
 corner_ff := ff_hot
 signoff_corner = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 
-.PHONY: all rtl sim tank test plots core selftest pnr range-sweep clean
+.PHONY: all rtl sim tank test plots core core-gds selftest pnr range-sweep clean
 
 all: rtl
 
@@ -35,11 +35,24 @@ tank:
 	signoff sim $(SIGNOFF_CONFIG) tank --corner $(signoff_corner)
 
 # ---------------------------------------------------------------- tests
-test: rtl
+test: rtl core-gds
 	tclsh tests/run.tcl
 
+# ---------------------------------------------------------------- drawn core
+# Magic exits 0 even when the script stops, so the GDS is removed first and
+# must be there afterwards.
+core-gds:
+	rm -f build/core/haudo_core.gds
+	magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/haudo_core.tcl </dev/null
+	test -s build/core/haudo_core.gds
+
+core: core-gds
+	signoff run signoff/haudo_core.toml --only drc,lvs,pex
+
 # ---------------------------------------------------------------- not built yet
-core selftest pnr range-sweep:
+selftest pnr range-sweep:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

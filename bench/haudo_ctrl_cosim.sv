@@ -13,10 +13,9 @@
 //      [3]      TEST
 //      [2:1]    WIN[1:0]
 //      [0]      TEST_SCK
-// dout [136]    en_rf
-//      [135:132] coarse[3:0]
-//      [131:69] fine_th[62:0]
-//      [68:6]   fine_thb[62:0]
+// dout [73]     en_rf
+//      [72:69]  coarse[3:0]
+//      [68:6]   fine_th[62:0]
 //      [5:3]    trim[2:0]
 //      [2]      TEST_DONE
 //      [1]      TEST_PASS
@@ -28,14 +27,12 @@ module haudo_ctrl_cosim (
   input  logic [20:0] din,
   output logic [31:0] dout_a,
   output logic [31:0] dout_b,
-  output logic [31:0] dout_c,
-  output logic [31:0] dout_d,
-  output logic [8:0]  dout_e
+  output logic [9:0]  dout_c
 );
 
-  logic [136:0] dout;
+  logic [73:0] dout;
 
-  assign {dout_a, dout_b, dout_c, dout_d, dout_e} = dout;
+  assign {dout_a, dout_b, dout_c} = dout;
 
   haudo_ctrl ctrl (
     .EN        (din[20]),
@@ -48,10 +45,9 @@ module haudo_ctrl_cosim (
     .TEST      (din[3]),
     .WIN       (din[2:1]),
     .TEST_SCK  (din[0]),
-    .en_rf     (dout[136]),
-    .coarse    (dout[135:132]),
-    .fine_th   (dout[131:69]),
-    .fine_thb  (dout[68:6]),
+    .en_rf     (dout[73]),
+    .coarse    (dout[72:69]),
+    .fine_th   (dout[68:6]),
     .trim      (dout[5:3]),
     .TEST_DONE (dout[2]),
     .TEST_PASS (dout[1]),

@@ -26,18 +26,6 @@ foreach file {spice/haudo_rf.spice spice/haudo.spice} {
 }
 write_file $top $text
 
-# the DIVOUT load, taken from the kit's library at run time
-set loads [file join $work loads.spice]
-if {[info exists env(TX_LOADS)]} {
-    set loads $env(TX_LOADS)
-} else {
-    set library [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    if {![regexp {\n(\.subckt sky130_fd_sc_hd__dfxtp_1 .*?\.ends)} [read_file $library] -> cell]} {
-        puts stderr "macro_run: no sky130_fd_sc_hd__dfxtp_1 in $library"
-        exit 2
-    }
-    write_file $loads "$cell\n"
-}
 if {[info exists env(TX_TOP)]} {
     set top $env(TX_TOP)
 }
@@ -46,9 +34,9 @@ set template [read_file [file join $root bench tx_run.sp]]
 
 # one run at a code; returns a dict of the printed figures
 proc run_code {coarse fine} {
-    global template work root loads top env
+    global template work root top env
     set deck [string map [list MODELS $env(SIGNOFF_HEADER) CELLS $env(SIGNOFF_NETLIST) \
-        LOADS $loads TOP $top ROOT $root COARSE $coarse FINE $fine] $template]
+        TOP $top ROOT $root COARSE $coarse FINE $fine] $template]
     set name [file join $work run_${coarse}_${fine}]
     write_file $name.sp $deck
     if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {

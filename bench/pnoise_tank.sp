@@ -13,16 +13,13 @@ HAUDO pnoise, tank copy for AC and .noise
 * ---------------------------------------------------------------- tank copy
 Vnpa   npa  0 {vpa}
 Vndd   ndd  0 {vdd}
-Xnbias ndd 0 0 ndd ngb ndd 0 haudo_bias
-Xncore nvdp nvdn ngp ngn ndd ndd ndd 0 ndd 0 haudo_core
+Xnbias ndd 0 0 ndd ngb npl npa ndd 0 haudo_bias
+Xncore nvdp nvdn ngp ngn ndd ndd ndd 0 npa npl 0 haudo_core
 Xnfine nvdp nvdn
 + ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd
 + ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd
 + ndd ndd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd ndd
-+ ndd ndd ndd ndd ndd
-+ 0 haudo_fine_bank
++ npl 0 haudo_fine_bank
 Xntr   nvdp nvdn npa nrf nvgp nvgn ngb 0 haudo_transformer
 Rnant  nrf 0 50
 Vntp   ngp ngb dc 0

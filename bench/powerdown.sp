@@ -8,7 +8,6 @@ HAUDO powerdown, supply current with EN low
 .include $ROOT/spice/haudo.spice
 .include $ROOT/bench/pins.spice
 .include $ROOT/bench/codes_dc.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param coarse_code = 8
 .param fine_code   = 32

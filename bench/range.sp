@@ -2,35 +2,42 @@ HAUDO range, the four extreme bank codes in one run
 * ============================================================================
 * range.sp  Band edges and division ratio at the extreme codes
 * ============================================================================
-* The macro starts once at (0,0); the pins then step to (0,63), (15,0) and
-* (15,63). Each code is measured over two DIVOUT periods and the 64 carrier
-* cycles that start with them, so a prescaler that drops a cycle voids the
-* band figures. A coarse step settles in about 25 ns (40 kohm bias
-* resistors against the 120 fF unit MIMs), so it gets 30 ns.
+* The macro starts at (15,63) and the pins then step to (15,0), (0,0) and
+* (0,63). At (15,63) the amplitude approaches its final value slowly, so
+* that code comes first, where the start-up covers the approach. Entered
+* from (0,63) at ss_cold it was still 0.6% short 48 ns later, but from EN
+* it settles near 143 ns (both with the drawn core, this bench, extracted),
+* so the first window opens at 150 ns. A coarse step settles in about
+* 25 ns (40 kohm bias resistors against the 120 fF unit MIMs) and gets
+* 26 ns, a fine step 6 ns.
+* Each code is measured over one DIVOUT period from its first edge of
+* either sense, and over the 32 carrier cycles that start with it. A
+* window that runs into the next code change, an amplitude that has not
+* settled or a prescaler that drops a cycle voids the band figures.
 .include $ROOT/spice/haudo_rf.spice
 .include $ROOT/spice/haudo.spice
 .include $ROOT/bench/pins.spice
 
 * ---------------------------------------------------------------- code pins
-Vcoarse3 coarse3_s 0 pwl(0 {0*vdd} 158n {0*vdd} 158.05n {1*vdd})
+Vcoarse3 coarse3_s 0 pwl(0 {vdd} 207n {vdd} 207.05n 0)
 Rcoarse3 coarse3_s coarse3 1k
-Vcoarse2 coarse2_s 0 pwl(0 {0*vdd} 158n {0*vdd} 158.05n {1*vdd})
+Vcoarse2 coarse2_s 0 pwl(0 {vdd} 207n {vdd} 207.05n 0)
 Rcoarse2 coarse2_s coarse2 1k
-Vcoarse1 coarse1_s 0 pwl(0 {0*vdd} 158n {0*vdd} 158.05n {1*vdd})
+Vcoarse1 coarse1_s 0 pwl(0 {vdd} 207n {vdd} 207.05n 0)
 Rcoarse1 coarse1_s coarse1 1k
-Vcoarse0 coarse0_s 0 pwl(0 {0*vdd} 158n {0*vdd} 158.05n {1*vdd})
+Vcoarse0 coarse0_s 0 pwl(0 {vdd} 207n {vdd} 207.05n 0)
 Rcoarse0 coarse0_s coarse0 1k
-Vfine5   fine5_s 0 pwl(0 {0*vdd} 105n {0*vdd} 105.05n {1*vdd} 158n {1*vdd} 158.05n {0*vdd} 233n {0*vdd} 233.05n {1*vdd})
+Vfine5   fine5_s 0 pwl(0 {vdd} 176n {vdd} 176.05n 0 255n 0 255.05n {vdd})
 Rfine5   fine5_s fine5 1k
-Vfine4   fine4_s 0 pwl(0 {0*vdd} 105n {0*vdd} 105.05n {1*vdd} 158n {1*vdd} 158.05n {0*vdd} 233n {0*vdd} 233.05n {1*vdd})
+Vfine4   fine4_s 0 pwl(0 {vdd} 176n {vdd} 176.05n 0 255n 0 255.05n {vdd})
 Rfine4   fine4_s fine4 1k
-Vfine3   fine3_s 0 pwl(0 {0*vdd} 105n {0*vdd} 105.05n {1*vdd} 158n {1*vdd} 158.05n {0*vdd} 233n {0*vdd} 233.05n {1*vdd})
+Vfine3   fine3_s 0 pwl(0 {vdd} 176n {vdd} 176.05n 0 255n 0 255.05n {vdd})
 Rfine3   fine3_s fine3 1k
-Vfine2   fine2_s 0 pwl(0 {0*vdd} 105n {0*vdd} 105.05n {1*vdd} 158n {1*vdd} 158.05n {0*vdd} 233n {0*vdd} 233.05n {1*vdd})
+Vfine2   fine2_s 0 pwl(0 {vdd} 176n {vdd} 176.05n 0 255n 0 255.05n {vdd})
 Rfine2   fine2_s fine2 1k
-Vfine1   fine1_s 0 pwl(0 {0*vdd} 105n {0*vdd} 105.05n {1*vdd} 158n {1*vdd} 158.05n {0*vdd} 233n {0*vdd} 233.05n {1*vdd})
+Vfine1   fine1_s 0 pwl(0 {vdd} 176n {vdd} 176.05n 0 255n 0 255.05n {vdd})
 Rfine1   fine1_s fine1 1k
-Vfine0   fine0_s 0 pwl(0 {0*vdd} 105n {0*vdd} 105.05n {1*vdd} 158n {1*vdd} 158.05n {0*vdd} 233n {0*vdd} 233.05n {1*vdd})
+Vfine0   fine0_s 0 pwl(0 {vdd} 176n {vdd} 176.05n 0 255n 0 255.05n {vdd})
 Rfine0   fine0_s fine0 1k
 
 .control
@@ -38,102 +45,63 @@ set num_threads=1
 save v(rfout) v(divout) v(vload)
 tran 5p 285n 0 5p
 let half = 0.5*v(vload)[0]
+
+* ---------------------------------------------------------------- windows
+* opening time and next code change of each window, in the order applied
+compose window_open values 150n 182n 233n 261n
+compose window_close values 176n 207n 255n 285n
+let frequencies = vector(4)
+let ratios = vector(4)
 let valid = 1
+let window = 0
+foreach code 1563 150 00 063
+  let td = window_open[window]
+  let tdiv = -1
+  let tstart = -1
+  let tper = -1
+  meas tran tdiv trig v(divout) val=$&half td=$&td cross=1 targ v(divout) val=$&half td=$&td cross=3
+  meas tran tstart when v(divout)=$&half td=$&td cross=1
+  if tdiv gt 0
+    meas tran tper trig v(rfout) val=0 td=$&tstart rise=1 targ v(rfout) val=0 td=$&tstart rise=33
+  end
 
-* code (0,0) from 62 ns: two DIVOUT periods and the carrier cycles
-* inside them
-let tdiv_00 = -1
-let tper_00 = -1
-meas tran tdiv_00 trig v(divout) val=$&half td=62n rise=1 targ v(divout) val=$&half td=62n rise=3
-meas tran tstart_00 when v(divout)=$&half td=62n rise=1
-if tdiv_00 gt 0
-  meas tran tper_00 trig v(rfout) val=0 td=$&tstart_00 rise=1 targ v(rfout) val=0 td=$&tstart_00 rise=65
-end
-* code (0,63) from 113 ns: two DIVOUT periods and the carrier cycles
-* inside them
-let tdiv_063 = -1
-let tper_063 = -1
-meas tran tdiv_063 trig v(divout) val=$&half td=113n rise=1 targ v(divout) val=$&half td=113n rise=3
-meas tran tstart_063 when v(divout)=$&half td=113n rise=1
-if tdiv_063 gt 0
-  meas tran tper_063 trig v(rfout) val=0 td=$&tstart_063 rise=1 targ v(rfout) val=0 td=$&tstart_063 rise=65
-end
-* code (15,0) from 188 ns: two DIVOUT periods and the carrier cycles
-* inside them
-let tdiv_150 = -1
-let tper_150 = -1
-meas tran tdiv_150 trig v(divout) val=$&half td=188n rise=1 targ v(divout) val=$&half td=188n rise=3
-meas tran tstart_150 when v(divout)=$&half td=188n rise=1
-if tdiv_150 gt 0
-  meas tran tper_150 trig v(rfout) val=0 td=$&tstart_150 rise=1 targ v(rfout) val=0 td=$&tstart_150 rise=65
-end
-* code (15,63) from 241 ns: two DIVOUT periods and the carrier cycles
-* inside them
-let tdiv_1563 = -1
-let tper_1563 = -1
-meas tran tdiv_1563 trig v(divout) val=$&half td=241n rise=1 targ v(divout) val=$&half td=241n rise=3
-meas tran tstart_1563 when v(divout)=$&half td=241n rise=1
-if tdiv_1563 gt 0
-  meas tran tper_1563 trig v(rfout) val=0 td=$&tstart_1563 rise=1 targ v(rfout) val=0 td=$&tstart_1563 rise=65
+  let settled = 0
+  if tper gt 0
+    let settle_from = tstart
+    let settle_to = tstart + tdiv
+    .include $ROOT/bench/settled_measure.spice
+    let drift_pct = 100*settle_drift
+    echo "amplitude_drift_{$code}_pct = $&drift_pct"
+  end
+
+  * the window must close before the pins change again
+  if settled eq 1 and tstart + tdiv lt window_close[window]
+    let frequencies[window] = 32/tper/1e9
+    let ratios[window] = tdiv/(tper/32)
+    let f_code = frequencies[window]
+    let div_code = ratios[window]
+    echo "f_{$code}_ghz = $&f_code"
+    echo "div_ratio_{$code} = $&div_code"
+  else
+    echo "range: code $code void, the window was not settled or ran late"
+    let valid = 0
+  end
+  let window = window + 1
 end
 
-if tper_00 gt 0
-  let f_00_ghz = 64/tper_00/1e9
-  let div_00 = tdiv_00/(tper_00/64)/2
-  echo "f_00_ghz = $&f_00_ghz"
-  echo "div_ratio_00 = $&div_00"
-else
-  let valid = 0
-end
-if tper_063 gt 0
-  let f_063_ghz = 64/tper_063/1e9
-  let div_063 = tdiv_063/(tper_063/64)/2
-  echo "f_063_ghz = $&f_063_ghz"
-  echo "div_ratio_063 = $&div_063"
-else
-  let valid = 0
-end
-if tper_150 gt 0
-  let f_150_ghz = 64/tper_150/1e9
-  let div_150 = tdiv_150/(tper_150/64)/2
-  echo "f_150_ghz = $&f_150_ghz"
-  echo "div_ratio_150 = $&div_150"
-else
-  let valid = 0
-end
-if tper_1563 gt 0
-  let f_1563_ghz = 64/tper_1563/1e9
-  let div_1563 = tdiv_1563/(tper_1563/64)/2
-  echo "f_1563_ghz = $&f_1563_ghz"
-  echo "div_ratio_1563 = $&div_1563"
-else
-  let valid = 0
-end
-
+* ---------------------------------------------------------------- band edges
 * every code must oscillate and divide by exactly 32 before the band
 * edges are printed
-if valid = 1
-  let fv = vector(4)
-  let dv = vector(4)
-  let fv[0] = f_00_ghz
-  let dv[0] = div_00
-  let fv[1] = f_063_ghz
-  let dv[1] = div_063
-  let fv[2] = f_150_ghz
-  let dv[2] = div_150
-  let fv[3] = f_1563_ghz
-  let dv[3] = div_1563
-  let div_ratio_min = vecmin(dv)
-  let div_ratio_max = vecmax(dv)
+if valid eq 1
+  let div_ratio_min = vecmin(ratios)
+  let div_ratio_max = vecmax(ratios)
   echo "div_ratio_min = $&div_ratio_min"
   echo "div_ratio_max = $&div_ratio_max"
-  if div_ratio_min ge 31.9
-    if div_ratio_max le 32.1
-      let f_low_ghz = vecmin(fv)
-      let f_high_ghz = vecmax(fv)
-      echo "f_low_ghz = $&f_low_ghz"
-      echo "f_high_ghz = $&f_high_ghz"
-    end
+  if div_ratio_min ge 31.9 and div_ratio_max le 32.1
+    let f_low_ghz = vecmin(frequencies)
+    let f_high_ghz = vecmax(frequencies)
+    echo "f_low_ghz = $&f_low_ghz"
+    echo "f_high_ghz = $&f_high_ghz"
   end
 end
 .endc

@@ -8,7 +8,6 @@ HAUDO startup, enable to 90% amplitude at code (0,0)
 .include $ROOT/spice/haudo.spice
 .include $ROOT/bench/pins.spice
 .include $ROOT/bench/codes_dc.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param coarse_code = 0
 .param fine_code   = 0

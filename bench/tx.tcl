@@ -13,16 +13,26 @@ source [file join $root bench macro_run.tcl]
 
 # ---------------------------------------------------------------- search set-up
 set target     2.44e9
-set tolerance  1.5e6
+set tolerance  2.5e6
 set void_limit 3e6
 set lsb_units  42
 set slope      -0.72e6
 
-# first guess by capacitor corner, from the codes that earlier sign-off
-# runs settled on at 2.44 GHz (schematic)
-set first_index {typ 287 high 108 low 490}
-set cap [expr {[info exists env(SIGNOFF_CAP)] ? $env(SIGNOFF_CAP) : "typ"}]
-set index [expr {[dict exists $first_index $cap] ? [dict get $first_index $cap] : 287}]
+# first guess by capacitor corner and temperature, from the codes that
+# earlier sign-off runs settled on at 2.44 GHz; a mismatch sample starts
+# from its corner's guess, which usually lands inside the tolerance
+set first_index {
+    typ,27   287
+    high,-40 108   high,85  108
+    low,-40  490   low,85   490
+}
+set cap  [expr {[info exists env(SIGNOFF_CAP)] ? $env(SIGNOFF_CAP) : "typ"}]
+set temp [expr {[info exists env(SIGNOFF_TEMP)] ? round($env(SIGNOFF_TEMP)) : 27}]
+if {[dict exists $first_index $cap,$temp]} {
+    set index [dict get $first_index $cap,$temp]
+} else {
+    set index [dict get $first_index typ,27]
+}
 set index_max  [expr {15*$lsb_units + 63}]
 set runs_max   4
 

@@ -7,7 +7,6 @@ HAUDO tx, one run of the whole macro at one bank code
 * is a process of its own.
 .include MODELS
 .include CELLS
-.include LOADS
 .include TOP
 .include ROOT/bench/pins.spice
 .include ROOT/bench/codes_dc.spice

@@ -94,7 +94,8 @@ and fix.
    * - d_cosim hung, then gave wrong bits.
      - The Icarus shim of d_cosim reads a port wider than 32 bits wrong
        (64 bits) or hangs (65 bits).
-     - The wrapper sends the 137 outputs as four 32-bit slices and one of 9.
+     - The wrapper sends the outputs as 32-bit slices (now 74 outputs as
+       slices of 32, 32 and 10).
    * - The bank lines were shorted to the code pins.
      - SPICE names are case-blind, so the internal net coarse3 was the pin
        COARSE3.

@@ -134,3 +134,67 @@ circuit as built.
      - rows division_band_low and division_band_high (range bench, ratio at
        all four extreme codes); the band figures are voided unless each
        ratio lies within 31.9 to 32.1
+
+3. Review of the first whole circuit
+====================================
+
+The first whole circuit was read as a design review: every block netlist,
+the benches, the logs of a clean-clone sign-off run and one extra run of the
+macro at ff_hot, VPA 0.8 V and code (0,0) with the bank nodes saved. The
+table below keeps each case with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - An off coarse switch saw 2.51 V from plate to gate and an off fine
+       switch 2.37 V at ff_hot, VPA 0.8 V, because the off plates sat at
+       VDD and swung with the drains. An on switch at VDD 1.98 V would also
+       exceed 1.98 V by the dip of its plate.
+     - high
+     - Coarse plates are driven from VPA (off) or vpl, a rail near 0.1 V
+       (on), by four plate drivers in the core. Fine plates sit at vpl at
+       all times. The fine complement lines are gone from the logic.
+     - own row device_voltage (stress bench, VPA 0.8 V, every corner)
+   * - C2
+     - The range bench measured code (0,0) from 62 ns while start-up at
+       ss_cold ends near 84 ns, so band_high and division_band_low were
+       taken from a growing oscillation.
+     - medium
+     - Every window is measured only once the carrier amplitude has
+       settled within 2%, and the band figures are void otherwise.
+     - range at every corner; tests/test_range_edges.tcl (a growing
+       carrier)
+   * - C3
+     - Total power 11.74 mW at tt, and one tt mismatch sample at 12.06 mW
+       against 12 mW.
+     - medium
+     - Bias string lengthened, so the pair idles at a lower current.
+     - total_power (tx at tt, core extracted)
+   * - C4
+     - tx took the output power from the total RMS of RFOUT, so harmonics
+       counted.
+     - low
+     - Output power and drain efficiency from the fundamental's DFT bin.
+     - tests/test_tx_measure.tcl (a strong third harmonic)
+   * - C5
+     - startup.sp and powerdown.sp read the standard cells from a fixed
+       kit path, and the bias check ran by hand with edited corner lines
+       and without the kit's start-up settings.
+     - low
+     - The fixed paths are gone, and the bias bench runs through signoff
+       with own rows.
+     - bias bench at every corner; tests/test_bias_measure.tcl
+   * - C6
+     - DIVOUT gives one edge about 5 ns after EN, some 40 ns before the
+       carrier starts.
+     - low
+     - The datasheet tells the ADPLL to ignore DIVOUT for 200 ns after EN
+       rises.
+     - startup bench (start-up within 200 ns at every corner)

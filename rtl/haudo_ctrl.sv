@@ -17,7 +17,6 @@ module haudo_ctrl (
   output logic        en_rf,
   output logic [3:0]  coarse,
   output logic [62:0] fine_th,
-  output logic [62:0] fine_thb,
   output logic [2:0]  trim,
   output logic        TEST_DONE,
   output logic        TEST_PASS,
@@ -34,8 +33,6 @@ module haudo_ctrl (
   for (genvar unit = 0; unit < 63; unit++) begin : g_fine
     assign fine_th[unit] = (FINE > 6'(unit));
   end
-
-  assign fine_thb = ~fine_th;
 
   // Test outputs
   // The production test sequencer is not built yet. Its outputs are held

@@ -16,7 +16,7 @@ Ain  [EN COARSE3 COARSE2 COARSE1 COARSE0 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 TRI
 
 * ---------------------------------------------------------------- control logic
 * din[20] is the first node; the output slices follow in port order, each
-* with its highest bit first, so the list reads dout[136] down to dout[0]
+* with its highest bit first, so the list reads dout[73] down to dout[0]
 Actrl [d_en d_coarse3 d_coarse2 d_coarse1 d_coarse0 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_trim2 d_trim1 d_trim0 d_divout d_refclk d_rst_n d_test d_win1 d_win0 d_test_sck]
 + [
 + q_en_rf q_coarse3 q_coarse2 q_coarse1 q_coarse0 q_fth62 q_fth61 q_fth60
@@ -26,15 +26,8 @@ Actrl [d_en d_coarse3 d_coarse2 d_coarse1 d_coarse0 d_fine5 d_fine4 d_fine3 d_fi
 + q_fth32 q_fth31 q_fth30 q_fth29 q_fth28 q_fth27 q_fth26 q_fth25 q_fth24
 + q_fth23 q_fth22 q_fth21 q_fth20 q_fth19 q_fth18 q_fth17 q_fth16 q_fth15
 + q_fth14 q_fth13 q_fth12 q_fth11 q_fth10 q_fth9 q_fth8 q_fth7 q_fth6 q_fth5
-+ q_fth4 q_fth3 q_fth2 q_fth1 q_fth0 q_fthb62 q_fthb61 q_fthb60 q_fthb59
-+ q_fthb58 q_fthb57 q_fthb56 q_fthb55 q_fthb54 q_fthb53 q_fthb52 q_fthb51
-+ q_fthb50 q_fthb49 q_fthb48 q_fthb47 q_fthb46 q_fthb45 q_fthb44 q_fthb43
-+ q_fthb42 q_fthb41 q_fthb40 q_fthb39 q_fthb38 q_fthb37 q_fthb36 q_fthb35
-+ q_fthb34 q_fthb33 q_fthb32 q_fthb31 q_fthb30 q_fthb29 q_fthb28 q_fthb27
-+ q_fthb26 q_fthb25 q_fthb24 q_fthb23 q_fthb22 q_fthb21 q_fthb20 q_fthb19
-+ q_fthb18 q_fthb17 q_fthb16 q_fthb15 q_fthb14 q_fthb13 q_fthb12 q_fthb11
-+ q_fthb10 q_fthb9 q_fthb8 q_fthb7 q_fthb6 q_fthb5 q_fthb4 q_fthb3 q_fthb2
-+ q_fthb1 q_fthb0 q_trim2 q_trim1 q_trim0 q_test_done q_test_pass q_test_sdo
++ q_fth4 q_fth3 q_fth2 q_fth1 q_fth0 q_trim2 q_trim1 q_trim0
++ q_test_done q_test_pass q_test_sdo
 + ] haudo_ctrl_model
 
 * ---------------------------------------------------------------- logic outputs
@@ -46,15 +39,8 @@ Aout [
 + q_fth32 q_fth31 q_fth30 q_fth29 q_fth28 q_fth27 q_fth26 q_fth25 q_fth24
 + q_fth23 q_fth22 q_fth21 q_fth20 q_fth19 q_fth18 q_fth17 q_fth16 q_fth15
 + q_fth14 q_fth13 q_fth12 q_fth11 q_fth10 q_fth9 q_fth8 q_fth7 q_fth6 q_fth5
-+ q_fth4 q_fth3 q_fth2 q_fth1 q_fth0 q_fthb62 q_fthb61 q_fthb60 q_fthb59
-+ q_fthb58 q_fthb57 q_fthb56 q_fthb55 q_fthb54 q_fthb53 q_fthb52 q_fthb51
-+ q_fthb50 q_fthb49 q_fthb48 q_fthb47 q_fthb46 q_fthb45 q_fthb44 q_fthb43
-+ q_fthb42 q_fthb41 q_fthb40 q_fthb39 q_fthb38 q_fthb37 q_fthb36 q_fthb35
-+ q_fthb34 q_fthb33 q_fthb32 q_fthb31 q_fthb30 q_fthb29 q_fthb28 q_fthb27
-+ q_fthb26 q_fthb25 q_fthb24 q_fthb23 q_fthb22 q_fthb21 q_fthb20 q_fthb19
-+ q_fthb18 q_fthb17 q_fthb16 q_fthb15 q_fthb14 q_fthb13 q_fthb12 q_fthb11
-+ q_fthb10 q_fthb9 q_fthb8 q_fthb7 q_fthb6 q_fthb5 q_fthb4 q_fthb3 q_fthb2
-+ q_fthb1 q_fthb0 q_trim2 q_trim1 q_trim0 q_test_done q_test_pass q_test_sdo
++ q_fth4 q_fth3 q_fth2 q_fth1 q_fth0 q_trim2 q_trim1 q_trim0
++ q_test_done q_test_pass q_test_sdo
 + ] [
 + s_en_rf s_coarse3 s_coarse2 s_coarse1 s_coarse0 s_fth62 s_fth61 s_fth60
 + s_fth59 s_fth58 s_fth57 s_fth56 s_fth55 s_fth54 s_fth53 s_fth52 s_fth51
@@ -63,15 +49,8 @@ Aout [
 + s_fth32 s_fth31 s_fth30 s_fth29 s_fth28 s_fth27 s_fth26 s_fth25 s_fth24
 + s_fth23 s_fth22 s_fth21 s_fth20 s_fth19 s_fth18 s_fth17 s_fth16 s_fth15
 + s_fth14 s_fth13 s_fth12 s_fth11 s_fth10 s_fth9 s_fth8 s_fth7 s_fth6 s_fth5
-+ s_fth4 s_fth3 s_fth2 s_fth1 s_fth0 s_fthb62 s_fthb61 s_fthb60 s_fthb59
-+ s_fthb58 s_fthb57 s_fthb56 s_fthb55 s_fthb54 s_fthb53 s_fthb52 s_fthb51
-+ s_fthb50 s_fthb49 s_fthb48 s_fthb47 s_fthb46 s_fthb45 s_fthb44 s_fthb43
-+ s_fthb42 s_fthb41 s_fthb40 s_fthb39 s_fthb38 s_fthb37 s_fthb36 s_fthb35
-+ s_fthb34 s_fthb33 s_fthb32 s_fthb31 s_fthb30 s_fthb29 s_fthb28 s_fthb27
-+ s_fthb26 s_fthb25 s_fthb24 s_fthb23 s_fthb22 s_fthb21 s_fthb20 s_fthb19
-+ s_fthb18 s_fthb17 s_fthb16 s_fthb15 s_fthb14 s_fthb13 s_fthb12 s_fthb11
-+ s_fthb10 s_fthb9 s_fthb8 s_fthb7 s_fthb6 s_fthb5 s_fthb4 s_fthb3 s_fthb2
-+ s_fthb1 s_fthb0 s_trim2 s_trim1 s_trim0 s_test_done s_test_pass s_test_sdo
++ s_fth4 s_fth3 s_fth2 s_fth1 s_fth0 s_trim2 s_trim1 s_trim0
++ s_test_done s_test_pass s_test_sdo
 + ] haudo_dac
 
 * output resistance of the driving cells; the analog side nets carry the
@@ -144,69 +123,6 @@ Rdrv_fth3       s_fth3       i_fth3       1k
 Rdrv_fth2       s_fth2       i_fth2       1k
 Rdrv_fth1       s_fth1       i_fth1       1k
 Rdrv_fth0       s_fth0       i_fth0       1k
-Rdrv_fthb62     s_fthb62     i_fthb62     1k
-Rdrv_fthb61     s_fthb61     i_fthb61     1k
-Rdrv_fthb60     s_fthb60     i_fthb60     1k
-Rdrv_fthb59     s_fthb59     i_fthb59     1k
-Rdrv_fthb58     s_fthb58     i_fthb58     1k
-Rdrv_fthb57     s_fthb57     i_fthb57     1k
-Rdrv_fthb56     s_fthb56     i_fthb56     1k
-Rdrv_fthb55     s_fthb55     i_fthb55     1k
-Rdrv_fthb54     s_fthb54     i_fthb54     1k
-Rdrv_fthb53     s_fthb53     i_fthb53     1k
-Rdrv_fthb52     s_fthb52     i_fthb52     1k
-Rdrv_fthb51     s_fthb51     i_fthb51     1k
-Rdrv_fthb50     s_fthb50     i_fthb50     1k
-Rdrv_fthb49     s_fthb49     i_fthb49     1k
-Rdrv_fthb48     s_fthb48     i_fthb48     1k
-Rdrv_fthb47     s_fthb47     i_fthb47     1k
-Rdrv_fthb46     s_fthb46     i_fthb46     1k
-Rdrv_fthb45     s_fthb45     i_fthb45     1k
-Rdrv_fthb44     s_fthb44     i_fthb44     1k
-Rdrv_fthb43     s_fthb43     i_fthb43     1k
-Rdrv_fthb42     s_fthb42     i_fthb42     1k
-Rdrv_fthb41     s_fthb41     i_fthb41     1k
-Rdrv_fthb40     s_fthb40     i_fthb40     1k
-Rdrv_fthb39     s_fthb39     i_fthb39     1k
-Rdrv_fthb38     s_fthb38     i_fthb38     1k
-Rdrv_fthb37     s_fthb37     i_fthb37     1k
-Rdrv_fthb36     s_fthb36     i_fthb36     1k
-Rdrv_fthb35     s_fthb35     i_fthb35     1k
-Rdrv_fthb34     s_fthb34     i_fthb34     1k
-Rdrv_fthb33     s_fthb33     i_fthb33     1k
-Rdrv_fthb32     s_fthb32     i_fthb32     1k
-Rdrv_fthb31     s_fthb31     i_fthb31     1k
-Rdrv_fthb30     s_fthb30     i_fthb30     1k
-Rdrv_fthb29     s_fthb29     i_fthb29     1k
-Rdrv_fthb28     s_fthb28     i_fthb28     1k
-Rdrv_fthb27     s_fthb27     i_fthb27     1k
-Rdrv_fthb26     s_fthb26     i_fthb26     1k
-Rdrv_fthb25     s_fthb25     i_fthb25     1k
-Rdrv_fthb24     s_fthb24     i_fthb24     1k
-Rdrv_fthb23     s_fthb23     i_fthb23     1k
-Rdrv_fthb22     s_fthb22     i_fthb22     1k
-Rdrv_fthb21     s_fthb21     i_fthb21     1k
-Rdrv_fthb20     s_fthb20     i_fthb20     1k
-Rdrv_fthb19     s_fthb19     i_fthb19     1k
-Rdrv_fthb18     s_fthb18     i_fthb18     1k
-Rdrv_fthb17     s_fthb17     i_fthb17     1k
-Rdrv_fthb16     s_fthb16     i_fthb16     1k
-Rdrv_fthb15     s_fthb15     i_fthb15     1k
-Rdrv_fthb14     s_fthb14     i_fthb14     1k
-Rdrv_fthb13     s_fthb13     i_fthb13     1k
-Rdrv_fthb12     s_fthb12     i_fthb12     1k
-Rdrv_fthb11     s_fthb11     i_fthb11     1k
-Rdrv_fthb10     s_fthb10     i_fthb10     1k
-Rdrv_fthb9      s_fthb9      i_fthb9      1k
-Rdrv_fthb8      s_fthb8      i_fthb8      1k
-Rdrv_fthb7      s_fthb7      i_fthb7      1k
-Rdrv_fthb6      s_fthb6      i_fthb6      1k
-Rdrv_fthb5      s_fthb5      i_fthb5      1k
-Rdrv_fthb4      s_fthb4      i_fthb4      1k
-Rdrv_fthb3      s_fthb3      i_fthb3      1k
-Rdrv_fthb2      s_fthb2      i_fthb2      1k
-Rdrv_fthb1      s_fthb1      i_fthb1      1k
-Rdrv_fthb0      s_fthb0      i_fthb0      1k
 Rdrv_trim2      s_trim2      i_trim2      1k
 Rdrv_trim1      s_trim1      i_trim1      1k
 Rdrv_trim0      s_trim0      i_trim0      1k
@@ -223,12 +139,6 @@ Xrf VPA VDD VSS RFOUT DIVOUT i_en_rf i_coarse0 i_coarse1 i_coarse2 i_coarse3
 + i_fth38 i_fth39 i_fth40 i_fth41 i_fth42 i_fth43 i_fth44 i_fth45 i_fth46 i_fth47 i_fth48 i_fth49
 + i_fth50 i_fth51 i_fth52 i_fth53 i_fth54 i_fth55 i_fth56 i_fth57 i_fth58 i_fth59 i_fth60 i_fth61
 + i_fth62
-+ i_fthb0 i_fthb1 i_fthb2 i_fthb3 i_fthb4 i_fthb5 i_fthb6 i_fthb7 i_fthb8 i_fthb9 i_fthb10 i_fthb11
-+ i_fthb12 i_fthb13 i_fthb14 i_fthb15 i_fthb16 i_fthb17 i_fthb18 i_fthb19 i_fthb20 i_fthb21 i_fthb22
-+ i_fthb23 i_fthb24 i_fthb25 i_fthb26 i_fthb27 i_fthb28 i_fthb29 i_fthb30 i_fthb31 i_fthb32 i_fthb33
-+ i_fthb34 i_fthb35 i_fthb36 i_fthb37 i_fthb38 i_fthb39 i_fthb40 i_fthb41 i_fthb42 i_fthb43 i_fthb44
-+ i_fthb45 i_fthb46 i_fthb47 i_fthb48 i_fthb49 i_fthb50 i_fthb51 i_fthb52 i_fthb53 i_fthb54 i_fthb55
-+ i_fthb56 i_fthb57 i_fthb58 i_fthb59 i_fthb60 i_fthb61 i_fthb62
 + haudo_rf
 
 * ---------------------------------------------------------------- models

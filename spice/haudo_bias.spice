@@ -2,7 +2,7 @@
 * haudo_bias.spice  Threshold-tracking gate bias with trim
 * ============================================================================
 
-.subckt haudo_bias en trim0 trim1 trim2 vgb vdd vss
+.subckt haudo_bias en trim0 trim1 trim2 vgb vpl vpa vdd vss
 
 * ----------------------------------------------------------------------------
 * Local complements
@@ -69,5 +69,21 @@ XMpd   vgb     enb    vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 * substrate capacitance.
 XCg1   vgb     vss    sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 XCg2   vgb     vss    sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+
+* ----------------------------------------------------------------------------
+* Plate rail
+* ----------------------------------------------------------------------------
+* vpl is VPA/6 (0.10 to 0.13 V). A full coarse step dumps about 2 pC of
+* plate charge into it, against some 5 pF of plates, so the string runs at
+* about 28 uA for 3.4 kohm and a recovery of about 20 ns. EN switches the
+* string off, and vpl then rests at vss.
+XMpl   pltop   en     vpa  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRl1a  pltop   sl1    vss  sky130_fd_pr__res_high_po w=1 l=12
+XRl1b  sl1     sl2    vss  sky130_fd_pr__res_high_po w=1 l=12
+XRl1c  sl2     sl3    vss  sky130_fd_pr__res_high_po w=1 l=12
+XRl1d  sl3     sl4    vss  sky130_fd_pr__res_high_po w=1 l=12
+XRl1e  sl4     vpl    vss  sky130_fd_pr__res_high_po w=1 l=12
+XRl2   vpl     vss    vss  sky130_fd_pr__res_high_po w=1 l=12
+XCl    vpl     vss    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .ends haudo_bias

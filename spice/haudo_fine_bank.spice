@@ -5,9 +5,9 @@
 * ---------------------------------------------------------------- fine unit
 * Two minimum MIMs in series on each side give about 2.3 fF differential,
 * half of what one 2 um x 2 um MIM would, which keeps the step under 3 MHz
-* at the cap-high corner. The plates are biased through res_high_po to the
-* complement line, high when the unit is off.
-.subckt haudo_fine_unit vdp vdn on off vss
+* at the cap-high corner. The plates sit at vpl through res_high_po in both
+* states, so an off unit's plates swing around vpl.
+.subckt haudo_fine_unit vdp vdn on vpl vss
 XC1  vdp  mp   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XC2  sp   mp   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XC3  vdn  mn   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -20,9 +20,9 @@ XMs  sp   on   sn   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0
 * 100 kohm in two segments, so the switch node sees only the end
 * capacitance of one short segment
 XRp1 sp   rp   vss  sky130_fd_pr__res_high_po w=0.35 l=54
-XRp2 rp   off  vss  sky130_fd_pr__res_high_po w=0.35 l=54
+XRp2 rp   vpl  vss  sky130_fd_pr__res_high_po w=0.35 l=54
 XRn1 sn   rn   vss  sky130_fd_pr__res_high_po w=0.35 l=54
-XRn2 rn   off  vss  sky130_fd_pr__res_high_po w=0.35 l=54
+XRn2 rn   vpl  vss  sky130_fd_pr__res_high_po w=0.35 l=54
 .ends haudo_fine_unit
 
 * ---------------------------------------------------------------- bank
@@ -33,74 +33,68 @@ XRn2 rn   off  vss  sky130_fd_pr__res_high_po w=0.35 l=54
 + fth38 fth39 fth40 fth41 fth42 fth43 fth44 fth45 fth46 fth47 fth48 fth49
 + fth50 fth51 fth52 fth53 fth54 fth55 fth56 fth57 fth58 fth59 fth60 fth61
 + fth62
-+ fthb0 fthb1 fthb2 fthb3 fthb4 fthb5 fthb6 fthb7 fthb8 fthb9 fthb10 fthb11
-+ fthb12 fthb13 fthb14 fthb15 fthb16 fthb17 fthb18 fthb19 fthb20 fthb21 fthb22
-+ fthb23 fthb24 fthb25 fthb26 fthb27 fthb28 fthb29 fthb30 fthb31 fthb32 fthb33
-+ fthb34 fthb35 fthb36 fthb37 fthb38 fthb39 fthb40 fthb41 fthb42 fthb43 fthb44
-+ fthb45 fthb46 fthb47 fthb48 fthb49 fthb50 fthb51 fthb52 fthb53 fthb54 fthb55
-+ fthb56 fthb57 fthb58 fthb59 fthb60 fthb61 fthb62
-+ vss
-Xf0  vdp vdn fth0 fthb0 vss haudo_fine_unit
-Xf1  vdp vdn fth1 fthb1 vss haudo_fine_unit
-Xf2  vdp vdn fth2 fthb2 vss haudo_fine_unit
-Xf3  vdp vdn fth3 fthb3 vss haudo_fine_unit
-Xf4  vdp vdn fth4 fthb4 vss haudo_fine_unit
-Xf5  vdp vdn fth5 fthb5 vss haudo_fine_unit
-Xf6  vdp vdn fth6 fthb6 vss haudo_fine_unit
-Xf7  vdp vdn fth7 fthb7 vss haudo_fine_unit
-Xf8  vdp vdn fth8 fthb8 vss haudo_fine_unit
-Xf9  vdp vdn fth9 fthb9 vss haudo_fine_unit
-Xf10 vdp vdn fth10 fthb10 vss haudo_fine_unit
-Xf11 vdp vdn fth11 fthb11 vss haudo_fine_unit
-Xf12 vdp vdn fth12 fthb12 vss haudo_fine_unit
-Xf13 vdp vdn fth13 fthb13 vss haudo_fine_unit
-Xf14 vdp vdn fth14 fthb14 vss haudo_fine_unit
-Xf15 vdp vdn fth15 fthb15 vss haudo_fine_unit
-Xf16 vdp vdn fth16 fthb16 vss haudo_fine_unit
-Xf17 vdp vdn fth17 fthb17 vss haudo_fine_unit
-Xf18 vdp vdn fth18 fthb18 vss haudo_fine_unit
-Xf19 vdp vdn fth19 fthb19 vss haudo_fine_unit
-Xf20 vdp vdn fth20 fthb20 vss haudo_fine_unit
-Xf21 vdp vdn fth21 fthb21 vss haudo_fine_unit
-Xf22 vdp vdn fth22 fthb22 vss haudo_fine_unit
-Xf23 vdp vdn fth23 fthb23 vss haudo_fine_unit
-Xf24 vdp vdn fth24 fthb24 vss haudo_fine_unit
-Xf25 vdp vdn fth25 fthb25 vss haudo_fine_unit
-Xf26 vdp vdn fth26 fthb26 vss haudo_fine_unit
-Xf27 vdp vdn fth27 fthb27 vss haudo_fine_unit
-Xf28 vdp vdn fth28 fthb28 vss haudo_fine_unit
-Xf29 vdp vdn fth29 fthb29 vss haudo_fine_unit
-Xf30 vdp vdn fth30 fthb30 vss haudo_fine_unit
-Xf31 vdp vdn fth31 fthb31 vss haudo_fine_unit
-Xf32 vdp vdn fth32 fthb32 vss haudo_fine_unit
-Xf33 vdp vdn fth33 fthb33 vss haudo_fine_unit
-Xf34 vdp vdn fth34 fthb34 vss haudo_fine_unit
-Xf35 vdp vdn fth35 fthb35 vss haudo_fine_unit
-Xf36 vdp vdn fth36 fthb36 vss haudo_fine_unit
-Xf37 vdp vdn fth37 fthb37 vss haudo_fine_unit
-Xf38 vdp vdn fth38 fthb38 vss haudo_fine_unit
-Xf39 vdp vdn fth39 fthb39 vss haudo_fine_unit
-Xf40 vdp vdn fth40 fthb40 vss haudo_fine_unit
-Xf41 vdp vdn fth41 fthb41 vss haudo_fine_unit
-Xf42 vdp vdn fth42 fthb42 vss haudo_fine_unit
-Xf43 vdp vdn fth43 fthb43 vss haudo_fine_unit
-Xf44 vdp vdn fth44 fthb44 vss haudo_fine_unit
-Xf45 vdp vdn fth45 fthb45 vss haudo_fine_unit
-Xf46 vdp vdn fth46 fthb46 vss haudo_fine_unit
-Xf47 vdp vdn fth47 fthb47 vss haudo_fine_unit
-Xf48 vdp vdn fth48 fthb48 vss haudo_fine_unit
-Xf49 vdp vdn fth49 fthb49 vss haudo_fine_unit
-Xf50 vdp vdn fth50 fthb50 vss haudo_fine_unit
-Xf51 vdp vdn fth51 fthb51 vss haudo_fine_unit
-Xf52 vdp vdn fth52 fthb52 vss haudo_fine_unit
-Xf53 vdp vdn fth53 fthb53 vss haudo_fine_unit
-Xf54 vdp vdn fth54 fthb54 vss haudo_fine_unit
-Xf55 vdp vdn fth55 fthb55 vss haudo_fine_unit
-Xf56 vdp vdn fth56 fthb56 vss haudo_fine_unit
-Xf57 vdp vdn fth57 fthb57 vss haudo_fine_unit
-Xf58 vdp vdn fth58 fthb58 vss haudo_fine_unit
-Xf59 vdp vdn fth59 fthb59 vss haudo_fine_unit
-Xf60 vdp vdn fth60 fthb60 vss haudo_fine_unit
-Xf61 vdp vdn fth61 fthb61 vss haudo_fine_unit
-Xf62 vdp vdn fth62 fthb62 vss haudo_fine_unit
++ vpl vss
+Xf0  vdp vdn fth0 vpl vss haudo_fine_unit
+Xf1  vdp vdn fth1 vpl vss haudo_fine_unit
+Xf2  vdp vdn fth2 vpl vss haudo_fine_unit
+Xf3  vdp vdn fth3 vpl vss haudo_fine_unit
+Xf4  vdp vdn fth4 vpl vss haudo_fine_unit
+Xf5  vdp vdn fth5 vpl vss haudo_fine_unit
+Xf6  vdp vdn fth6 vpl vss haudo_fine_unit
+Xf7  vdp vdn fth7 vpl vss haudo_fine_unit
+Xf8  vdp vdn fth8 vpl vss haudo_fine_unit
+Xf9  vdp vdn fth9 vpl vss haudo_fine_unit
+Xf10 vdp vdn fth10 vpl vss haudo_fine_unit
+Xf11 vdp vdn fth11 vpl vss haudo_fine_unit
+Xf12 vdp vdn fth12 vpl vss haudo_fine_unit
+Xf13 vdp vdn fth13 vpl vss haudo_fine_unit
+Xf14 vdp vdn fth14 vpl vss haudo_fine_unit
+Xf15 vdp vdn fth15 vpl vss haudo_fine_unit
+Xf16 vdp vdn fth16 vpl vss haudo_fine_unit
+Xf17 vdp vdn fth17 vpl vss haudo_fine_unit
+Xf18 vdp vdn fth18 vpl vss haudo_fine_unit
+Xf19 vdp vdn fth19 vpl vss haudo_fine_unit
+Xf20 vdp vdn fth20 vpl vss haudo_fine_unit
+Xf21 vdp vdn fth21 vpl vss haudo_fine_unit
+Xf22 vdp vdn fth22 vpl vss haudo_fine_unit
+Xf23 vdp vdn fth23 vpl vss haudo_fine_unit
+Xf24 vdp vdn fth24 vpl vss haudo_fine_unit
+Xf25 vdp vdn fth25 vpl vss haudo_fine_unit
+Xf26 vdp vdn fth26 vpl vss haudo_fine_unit
+Xf27 vdp vdn fth27 vpl vss haudo_fine_unit
+Xf28 vdp vdn fth28 vpl vss haudo_fine_unit
+Xf29 vdp vdn fth29 vpl vss haudo_fine_unit
+Xf30 vdp vdn fth30 vpl vss haudo_fine_unit
+Xf31 vdp vdn fth31 vpl vss haudo_fine_unit
+Xf32 vdp vdn fth32 vpl vss haudo_fine_unit
+Xf33 vdp vdn fth33 vpl vss haudo_fine_unit
+Xf34 vdp vdn fth34 vpl vss haudo_fine_unit
+Xf35 vdp vdn fth35 vpl vss haudo_fine_unit
+Xf36 vdp vdn fth36 vpl vss haudo_fine_unit
+Xf37 vdp vdn fth37 vpl vss haudo_fine_unit
+Xf38 vdp vdn fth38 vpl vss haudo_fine_unit
+Xf39 vdp vdn fth39 vpl vss haudo_fine_unit
+Xf40 vdp vdn fth40 vpl vss haudo_fine_unit
+Xf41 vdp vdn fth41 vpl vss haudo_fine_unit
+Xf42 vdp vdn fth42 vpl vss haudo_fine_unit
+Xf43 vdp vdn fth43 vpl vss haudo_fine_unit
+Xf44 vdp vdn fth44 vpl vss haudo_fine_unit
+Xf45 vdp vdn fth45 vpl vss haudo_fine_unit
+Xf46 vdp vdn fth46 vpl vss haudo_fine_unit
+Xf47 vdp vdn fth47 vpl vss haudo_fine_unit
+Xf48 vdp vdn fth48 vpl vss haudo_fine_unit
+Xf49 vdp vdn fth49 vpl vss haudo_fine_unit
+Xf50 vdp vdn fth50 vpl vss haudo_fine_unit
+Xf51 vdp vdn fth51 vpl vss haudo_fine_unit
+Xf52 vdp vdn fth52 vpl vss haudo_fine_unit
+Xf53 vdp vdn fth53 vpl vss haudo_fine_unit
+Xf54 vdp vdn fth54 vpl vss haudo_fine_unit
+Xf55 vdp vdn fth55 vpl vss haudo_fine_unit
+Xf56 vdp vdn fth56 vpl vss haudo_fine_unit
+Xf57 vdp vdn fth57 vpl vss haudo_fine_unit
+Xf58 vdp vdn fth58 vpl vss haudo_fine_unit
+Xf59 vdp vdn fth59 vpl vss haudo_fine_unit
+Xf60 vdp vdn fth60 vpl vss haudo_fine_unit
+Xf61 vdp vdn fth61 vpl vss haudo_fine_unit
+Xf62 vdp vdn fth62 vpl vss haudo_fine_unit
 .ends haudo_fine_bank

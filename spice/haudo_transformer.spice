@@ -49,8 +49,10 @@ K23a  L2  L3a  {0.37*sqrt((1+kc)/2)}
 K23b  L2  L3b  {0.37*sqrt((1+kc)/2)}
 
 * ---------------------------------------------------------------- tank MIMs
-* C2 2.8 pF across L2 and C3 about 0.32 pF across L3 (the pair, the
-* buffer and wiring bring the gate side to about 0.42 pF differential).
+* C2 2.8 pF across L2 and C3 about 0.27 pF across L3 (the pair, the
+* buffer and wiring bring the gate side to about 0.37 pF differential).
+* C3 was cut from 0.32 pF once the drawn core's extracted gate and drain
+* capacitance had lowered the top of the band by about 3.5% at ss_cold.
 * This member has one zero-phase frequency of Z31 below 10 GHz with the
 * sign that oscillates, so the gate winding has no mode of its own.
 XC2a rfout vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
@@ -58,11 +60,11 @@ XC2b rfout vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 
 * C3 as two halves in antiparallel, so each gate carries half of the
 * bottom-plate load and the gates stay balanced
-XC3a vgp  vgn  sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
-XC3b vgn  vgp  sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
+XC3a vgp  vgn  sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XC3b vgn  vgp  sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
 
 * bottom-plate estimate, 5% of each half
-Cb3a vgn  vss  8f
-Cb3b vgp  vss  8f
+Cb3a vgn  vss  7f
+Cb3b vgp  vss  7f
 
 .ends haudo_transformer

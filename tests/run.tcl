@@ -8,6 +8,8 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root bench common.tcl]
+file mkdir build
 
 set passed 0
 set failed 0
@@ -44,16 +46,74 @@ foreach script [lsort [glob -nocomplain tests/test_*.tcl]] {
     }
 }
 
-# sign-off, whole
-puts "signoff run signoff/haudo.toml"
-set status [catch {exec signoff run signoff/haudo.toml >@stdout 2>@stderr} message]
-if {$status} {
-    puts "FAIL signoff: $message"
-    incr failed
-} else {
-    puts "PASS signoff"
-    incr passed
+# ---------------------------------------------------------------- run times
+# Every ngspice run is one thread, so a run's wall time from its deck to the
+# last line of its log stands for its CPU time.
+proc bench_times {name} {
+    set times {}
+    foreach bench [lsort [glob -nocomplain -type d build/signoff/$name/spec/*]] {
+        set first 1e18
+        set last 0
+        set busy 0.0
+        set runs 0
+        foreach deck [glob -nocomplain [file join $bench * *.sp]] {
+            set log [file rootname $deck].log
+            if {![file exists $log]} {
+                continue
+            }
+            set start [file mtime $deck]
+            set stop [file mtime $log]
+            set first [expr {min($first, $start)}]
+            set last [expr {max($last, $stop)}]
+            set busy [expr {$busy + $stop - $start}]
+            incr runs
+        }
+        if {$runs > 0} {
+            lappend times [format "  %-12s %3d runs  wall %5.1f min  cpu %6.1f min" \
+                [file tail $bench] $runs [expr {($last - $first)/60.0}] [expr {$busy/60.0}]]
+        }
+    }
+    return [join $times \n]
 }
+
+# ---------------------------------------------------------------- sign-off, whole
+# every configuration in signoff/, each whole
+set configs {}
+foreach path [lsort [glob signoff/*.toml]] {
+    if {![string match *.limits.toml $path]} {
+        lappend configs $path
+    }
+}
+set total_wall 0
+set total_cpu 0.0
+foreach config $configs {
+    set name [file rootname [file tail $config]]
+    puts "signoff run $config"
+    set start [clock seconds]
+    set status [catch {exec /usr/bin/time -f "cpu_seconds %U %S" -o build/time_$name.txt \
+        signoff run $config >@stdout 2>@stderr} message]
+    set wall [expr {[clock seconds] - $start}]
+    set cpu 0.0
+    if {[file exists build/time_$name.txt] &&
+        [regexp {cpu_seconds (\S+) (\S+)} [read_file build/time_$name.txt] -> user system]} {
+        set cpu [expr {$user + $system}]
+    } else {
+        puts "FAIL time_$name: no CPU time recorded"
+        incr failed
+    }
+    incr total_wall $wall
+    set total_cpu [expr {$total_cpu + $cpu}]
+    puts [format "%s: wall %.1f min, cpu %.1f min" $config [expr {$wall/60.0}] [expr {$cpu/60.0}]]
+    puts [bench_times $name]
+    if {$status} {
+        puts "FAIL signoff_$name: $message"
+        incr failed
+    } else {
+        puts "PASS signoff_$name"
+        incr passed
+    }
+}
+puts [format "sign-off in all: wall %.1f min, cpu %.1f min" [expr {$total_wall/60.0}] [expr {$total_cpu/60.0}]]
 
 puts "\nOpen items (signoff/pending):"
 set handle [open signoff/pending]

@@ -37,8 +37,8 @@ foreach code {0 37 63} {
     }
     set rows [split [string trim [read_file [file join $work levels.txt]]] \n]
     set values [lrange [lindex $rows end] 1 end]
-    if {[llength $values] != 134} {
-        result $name 0 "expected 134 lines, read [llength $values]"
+    if {[llength $values] != 71} {
+        result $name 0 "expected 71 lines, read [llength $values]"
         continue
     }
     set bits {}
@@ -52,13 +52,10 @@ foreach code {0 37 63} {
         }
     }
 
-    # en_rf, coarse3..0, trim2..0, fth0..62, fthb0..62
+    # en_rf, coarse3..0, trim2..0, fth0..62
     set expect [list 1 0 1 0 1 1 0 0]
     for {set unit 0} {$unit < 63} {incr unit} {
         lappend expect [expr {$code > $unit}]
-    }
-    for {set unit 0} {$unit < 63} {incr unit} {
-        lappend expect [expr {$code <= $unit}]
     }
     if {$bits eq $expect} {
         result $name 1

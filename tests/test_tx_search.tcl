@@ -13,14 +13,12 @@ proc run_case {name f_top} {
     global work root env
     set dir [file join $work $name]
     file mkdir $dir
-    write_file [file join $dir header.spice] ".param vdd=1.8 vpa=0.7\n.param f_top = $f_top f_unit = 0.70e6 lsb = 40 div_n = 32\n"
+    write_file [file join $dir header.spice] ".param vdd=1.8 vpa=0.7\n.param f_top = $f_top f_unit = 0.70e6 lsb = 40 div_n = 32\n.param grow = 5n slope = 0 dip = 0 dip_at = 0\n"
     write_file [file join $dir cells.spice] "* no cells\n"
-    write_file [file join $dir loads.spice] "* the stand-in holds its load\n"
     set env(SIGNOFF_HEADER) [file join $dir header.spice]
     set env(SIGNOFF_NETLIST) [file join $dir cells.spice]
     set env(SIGNOFF_DIR) $dir
     set env(TX_TOP) [file join $root tests cases vco_stub.spice]
-    set env(TX_LOADS) [file join $dir loads.spice]
     if {[catch {exec tclsh [file join $root bench tx.tcl] 2>@1} output]} {
         return -code error "tx.tcl failed: [string range $output end-300 end]"
     }

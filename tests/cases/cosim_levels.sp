@@ -35,6 +35,6 @@ Vpa  vpa 0 0.7
 set num_threads=1
 set wr_singlescale
 tran 10p 60n
-wrdata levels.txt v(xdut.i_en_rf) v(xdut.i_coarse3) v(xdut.i_coarse2) v(xdut.i_coarse1) v(xdut.i_coarse0) v(xdut.i_trim2) v(xdut.i_trim1) v(xdut.i_trim0) v(xdut.i_fth0) v(xdut.i_fth1) v(xdut.i_fth2) v(xdut.i_fth3) v(xdut.i_fth4) v(xdut.i_fth5) v(xdut.i_fth6) v(xdut.i_fth7) v(xdut.i_fth8) v(xdut.i_fth9) v(xdut.i_fth10) v(xdut.i_fth11) v(xdut.i_fth12) v(xdut.i_fth13) v(xdut.i_fth14) v(xdut.i_fth15) v(xdut.i_fth16) v(xdut.i_fth17) v(xdut.i_fth18) v(xdut.i_fth19) v(xdut.i_fth20) v(xdut.i_fth21) v(xdut.i_fth22) v(xdut.i_fth23) v(xdut.i_fth24) v(xdut.i_fth25) v(xdut.i_fth26) v(xdut.i_fth27) v(xdut.i_fth28) v(xdut.i_fth29) v(xdut.i_fth30) v(xdut.i_fth31) v(xdut.i_fth32) v(xdut.i_fth33) v(xdut.i_fth34) v(xdut.i_fth35) v(xdut.i_fth36) v(xdut.i_fth37) v(xdut.i_fth38) v(xdut.i_fth39) v(xdut.i_fth40) v(xdut.i_fth41) v(xdut.i_fth42) v(xdut.i_fth43) v(xdut.i_fth44) v(xdut.i_fth45) v(xdut.i_fth46) v(xdut.i_fth47) v(xdut.i_fth48) v(xdut.i_fth49) v(xdut.i_fth50) v(xdut.i_fth51) v(xdut.i_fth52) v(xdut.i_fth53) v(xdut.i_fth54) v(xdut.i_fth55) v(xdut.i_fth56) v(xdut.i_fth57) v(xdut.i_fth58) v(xdut.i_fth59) v(xdut.i_fth60) v(xdut.i_fth61) v(xdut.i_fth62) v(xdut.i_fthb0) v(xdut.i_fthb1) v(xdut.i_fthb2) v(xdut.i_fthb3) v(xdut.i_fthb4) v(xdut.i_fthb5) v(xdut.i_fthb6) v(xdut.i_fthb7) v(xdut.i_fthb8) v(xdut.i_fthb9) v(xdut.i_fthb10) v(xdut.i_fthb11) v(xdut.i_fthb12) v(xdut.i_fthb13) v(xdut.i_fthb14) v(xdut.i_fthb15) v(xdut.i_fthb16) v(xdut.i_fthb17) v(xdut.i_fthb18) v(xdut.i_fthb19) v(xdut.i_fthb20) v(xdut.i_fthb21) v(xdut.i_fthb22) v(xdut.i_fthb23) v(xdut.i_fthb24) v(xdut.i_fthb25) v(xdut.i_fthb26) v(xdut.i_fthb27) v(xdut.i_fthb28) v(xdut.i_fthb29) v(xdut.i_fthb30) v(xdut.i_fthb31) v(xdut.i_fthb32) v(xdut.i_fthb33) v(xdut.i_fthb34) v(xdut.i_fthb35) v(xdut.i_fthb36) v(xdut.i_fthb37) v(xdut.i_fthb38) v(xdut.i_fthb39) v(xdut.i_fthb40) v(xdut.i_fthb41) v(xdut.i_fthb42) v(xdut.i_fthb43) v(xdut.i_fthb44) v(xdut.i_fthb45) v(xdut.i_fthb46) v(xdut.i_fthb47) v(xdut.i_fthb48) v(xdut.i_fthb49) v(xdut.i_fthb50) v(xdut.i_fthb51) v(xdut.i_fthb52) v(xdut.i_fthb53) v(xdut.i_fthb54) v(xdut.i_fthb55) v(xdut.i_fthb56) v(xdut.i_fthb57) v(xdut.i_fthb58) v(xdut.i_fthb59) v(xdut.i_fthb60) v(xdut.i_fthb61) v(xdut.i_fthb62)
+wrdata levels.txt v(xdut.i_en_rf) v(xdut.i_coarse3) v(xdut.i_coarse2) v(xdut.i_coarse1) v(xdut.i_coarse0) v(xdut.i_trim2) v(xdut.i_trim1) v(xdut.i_trim0) v(xdut.i_fth0) v(xdut.i_fth1) v(xdut.i_fth2) v(xdut.i_fth3) v(xdut.i_fth4) v(xdut.i_fth5) v(xdut.i_fth6) v(xdut.i_fth7) v(xdut.i_fth8) v(xdut.i_fth9) v(xdut.i_fth10) v(xdut.i_fth11) v(xdut.i_fth12) v(xdut.i_fth13) v(xdut.i_fth14) v(xdut.i_fth15) v(xdut.i_fth16) v(xdut.i_fth17) v(xdut.i_fth18) v(xdut.i_fth19) v(xdut.i_fth20) v(xdut.i_fth21) v(xdut.i_fth22) v(xdut.i_fth23) v(xdut.i_fth24) v(xdut.i_fth25) v(xdut.i_fth26) v(xdut.i_fth27) v(xdut.i_fth28) v(xdut.i_fth29) v(xdut.i_fth30) v(xdut.i_fth31) v(xdut.i_fth32) v(xdut.i_fth33) v(xdut.i_fth34) v(xdut.i_fth35) v(xdut.i_fth36) v(xdut.i_fth37) v(xdut.i_fth38) v(xdut.i_fth39) v(xdut.i_fth40) v(xdut.i_fth41) v(xdut.i_fth42) v(xdut.i_fth43) v(xdut.i_fth44) v(xdut.i_fth45) v(xdut.i_fth46) v(xdut.i_fth47) v(xdut.i_fth48) v(xdut.i_fth49) v(xdut.i_fth50) v(xdut.i_fth51) v(xdut.i_fth52) v(xdut.i_fth53) v(xdut.i_fth54) v(xdut.i_fth55) v(xdut.i_fth56) v(xdut.i_fth57) v(xdut.i_fth58) v(xdut.i_fth59) v(xdut.i_fth60) v(xdut.i_fth61) v(xdut.i_fth62)
 .endc
 .end

@@ -14,7 +14,7 @@ module reset_tb;
   logic [1:0]  WIN = 2'b11;
   logic        en_rf, TEST_DONE, TEST_PASS, TEST_SDO;
   logic [3:0]  coarse;
-  logic [62:0] fine_th, fine_thb;
+  logic [62:0] fine_th;
   logic [2:0]  trim;
   int          errors = 0;
 
@@ -24,9 +24,9 @@ module reset_tb;
 
   task automatic check_known(string when);
     // reduction XOR is unknown when any bit is x or z
-    if ((^{en_rf, coarse, fine_th, fine_thb, trim, TEST_DONE, TEST_PASS, TEST_SDO}) === 1'bx) begin
-      $display("FAIL reset_%s: unknown output (done %b pass %b sdo %b en_rf %b coarse %b trim %b fine %b %b)",
-               when, TEST_DONE, TEST_PASS, TEST_SDO, en_rf, coarse, trim, fine_th, fine_thb);
+    if ((^{en_rf, coarse, fine_th, trim, TEST_DONE, TEST_PASS, TEST_SDO}) === 1'bx) begin
+      $display("FAIL reset_%s: unknown output (done %b pass %b sdo %b en_rf %b coarse %b trim %b fine %b)",
+               when, TEST_DONE, TEST_PASS, TEST_SDO, en_rf, coarse, trim, fine_th);
       errors++;
     end else begin
       $display("PASS reset_%s", when);

@@ -4,7 +4,9 @@
 * Frequency falls linearly with the code index lsb*COARSE + FINE from f_top.
 * The phase is integrated on a capacitor, so a code change moves the
 * frequency without a phase step. The flip-flop load is a plain capacitor.
-* The including deck sets f_top, f_unit, lsb and div_n.
+* The including deck sets f_top, f_unit, lsb and div_n, and the envelope:
+* growth from zero with time constant grow, a ramp of slope (1/s), and a
+* triangular dip of depth dip, 10 ns wide at its foot, centred on dip_at.
 
 .subckt haudo VPA VDD VSS RFOUT EN COARSE3 COARSE2 COARSE1 COARSE0
 + FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 TRIM2 TRIM1 TRIM0 DIVOUT
@@ -14,7 +16,8 @@ Bfine fcode VSS v = 32*(v(FINE5) > 0.9) + 16*(v(FINE4) > 0.9) + 8*(v(FINE3) > 0.
 Bfreq freq VSS v = f_top - f_unit*(lsb*v(code) + v(fcode))
 Bphase VSS phase i = v(freq)*1e-12
 Cphase phase VSS 1p
-Bout  RFOUT VSS v = 0.8*sin(2*pi*v(phase))
+Bout  RFOUT VSS v = 0.8*sin(2*pi*v(phase))*(1 - exp(-time/grow))*(1 + slope*time)
++ *(1 - dip*max(0, 1 - abs(time - dip_at)/5n))
 Bdiv  DIVOUT VSS v = 1.8*(sin(2*pi*v(phase)/div_n) > 0)
 Bdd   VDD VSS i = 1m
 Xrf   VPA VSS haudo_stub_supply

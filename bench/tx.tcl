@@ -22,7 +22,7 @@ set slope      -0.72e6
 # earlier sign-off runs settled on at 2.44 GHz; a mismatch sample starts
 # from its corner's guess, which usually lands inside the tolerance
 set first_index {
-    typ,27   287
+    typ,27   280
     high,-40 108   high,85  108
     low,-40  490   low,85   490
 }

@@ -18,18 +18,18 @@ HAUDO tx, one run of the whole macro at one bank code
 set num_threads=1
 save v(rfout) v(divout) v(vpa_s) v(vdd_s) i(vpa_src) i(vdd_src) v(xdut.xrf.vpact)
 + v(xdut.xrf.vdp) v(xdut.xrf.vdn)
-tran 5p 150n 0 5p
-let meas_start = 105n
+tran 5p 177n 0 5p
+let meas_start = 130n
 set measure_ok = 1
-meas tran vpa_max max v(xdut.xrf.vpact) from=105n to=150n
-meas tran vpa_min min v(xdut.xrf.vpact) from=105n to=150n
+meas tran vpa_max max v(xdut.xrf.vpact) from=130n to=177n
+meas tran vpa_min min v(xdut.xrf.vpact) from=130n to=177n
 let vpa_ripple_mv = (vpa_max - vpa_min)*1e3
 echo "vpa_ripple_mv = $&vpa_ripple_mv"
 
 * drain swing, half the differential peak to peak over two
 let vdiff = v(xdut.xrf.vdp) - v(xdut.xrf.vdn)
-meas tran vd_max max vdiff from=105n to=150n
-meas tran vd_min min vdiff from=105n to=150n
+meas tran vd_max max vdiff from=130n to=177n
+meas tran vd_min min vdiff from=130n to=177n
 let vd_amp = (vd_max - vd_min)/4
 echo "vd_amp = $&vd_amp"
 .endc

@@ -164,3 +164,62 @@ and fix.
      - The settling measure did not check that the node had settled or that
        EN had risen.
      - Both are checked before the figure is printed.
+   * - An off coarse switch saw 2.51 V and an off fine switch 2.37 V from
+       plate to gate at ff_hot, VPA 0.8 V.
+     - The off plates were biased at VDD and swung with the drains.
+     - Coarse plates driven from VPA or vpl by plate drivers in the core,
+       fine plates at vpl. Largest reading 1.90 V (stress bench, ff_hot,
+       VPA 0.8 V, core extracted).
+   * - Off-step coarse plates 0.37 V short of VPA 25 ns after a code step
+       at ss_cold.
+     - The low-threshold pull-ups of the plate drivers get only VPA, 0.6 V,
+       of gate drive.
+     - Pull-ups widened four times (0.11 V short after 25 ns).
+   * - vpl rose to 0.34 V on a full coarse step and took 110 ns to recover.
+     - 7 uA through the vpl divider against 2 pC of plate charge.
+     - Divider at 28 uA with 1 pF, a time constant of about 19 ns.
+   * - The range bench read code (0,0) at ss_cold as 2.5928 GHz with a
+       division ratio of 31.956.
+     - Its window opened before start-up had ended and ran past the next
+       fine step.
+     - The codes run (15,63), (15,0), (0,0), (0,63), each window is
+       measured only once the amplitude has settled within 2%, and a
+       window that runs past the next code change is void.
+   * - The drawn core put the top of the band at 2.456 GHz at ss_cold
+       (core bench, extracted), under the 2.485 GHz limit.
+     - Extracted capacitance of the 1 um fingers, the drain and gate
+       straps and the plates, about 3.5% of frequency; the schematic had
+       also lost its 6 fF bottom-plate estimates, which LVS cannot carry.
+     - C3 cut from 0.32 to 0.27 pF (8.0 um halves). 2.540 GHz at ss_cold
+       (range bench, core extracted).
+   * - The macro did not start inside the tx window at ss_cold and 85 C
+       once C3 was cut (loop gain 1.02 at the 2.44 GHz code, core
+       extracted).
+     - The resistor string set the replica current as (VDD - VGB)/R, so
+       the pair's gm fell by a third from tt to ss_cold at 85 C.
+     - Constant-gm reference with a cascoded multiple of the replica and
+       a trimmed source resistor. Loop gain 1.20 to 1.35 there, tt power
+       unchanged.
+   * - tx voided its run at ss_cold and 85 C with the amplitude still 4.6%
+       short across a window from 105 ns.
+     - VGB approaches its final value slowly there, so the amplitude
+       keeps growing after t90.
+     - The tx window starts at 130 ns.
+   * - Magic drew the core into a generated device cell.
+     - ``cellname list self`` returns the selected instance's cell.
+     - The script uses ``cellname list window``.
+   * - The plate probes of the stress bench were missing from the
+       extracted core.
+     - Extraction flattens the core and keeps only top-cell labels, and
+       Magic rejects / in a label.
+     - The plates are named at the core level (xu3_0_sp) in the schematic
+       and labelled so in the layout.
+   * - DRC capm.8 under the coarse MIMs.
+     - A via2 under the MIM layer.
+     - Plate contacts moved to the bottom-plate margin.
+   * - The gates of a generated two-finger switch were not joined.
+     - The generator alternates gate contacts at top and bottom.
+     - A poly bar under the bottom pads.
+   * - 15.9 fF between the vdp and vdn buses.
+     - Buses 1.6 um apart with metal4 under metal5.
+     - Buses 5 um apart without metal4 strips (8.6 fF).

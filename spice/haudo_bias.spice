@@ -1,72 +1,87 @@
 * ============================================================================
-* haudo_bias.spice  Threshold-tracking gate bias with trim
+* haudo_bias.spice  Constant-gm gate bias with trim
 * ============================================================================
 
 .subckt haudo_bias en trim0 trim1 trim2 vgb vpl vpa vdd vss
 
 * ----------------------------------------------------------------------------
-* Local complements
+* Enable complement
 * ----------------------------------------------------------------------------
-* The trim inverters use L = 0.25 um because a minimum-length pfet_01v8 leaks
-* about 57 nA/um at ff, 85 C and 1.98 V, against 2 pA/um at 0.25 um.
-XMenp  enb     en     vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMenn  enb     en     vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
-XMt0p  trimb0  trim0  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMt0n  trimb0  trim0  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
-XMt1p  trimb1  trim1  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMt1n  trimb1  trim1  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
-XMt2p  trimb2  trim2  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.25 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMt2n  trimb2  trim2  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMenp  enb     en     vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMenn  enb     en     vss  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58  ps=1.58
 
 * ----------------------------------------------------------------------------
-* Header
+* Mirror
 * ----------------------------------------------------------------------------
-* Wide for about 0.3 kohm on, long for a leakage of pA when off.
-XMhdr  top     enb    vdd  vdd  sky130_fd_pr__pfet_01v8 w=16  l=0.25 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
-
-* ----------------------------------------------------------------------------
-* Trim string
-* ----------------------------------------------------------------------------
-* One unit is w 1 um, l 21 um, about 7.2 kohm. The string is 4 fixed units
-* plus 1, 2 and 5 switched units, and a high bit shorts its segment.
-* The MSB carries 5 units, not 4, so that code 0 reaches 0.6 of the code 4
-* current. The step from code 3 to 4 is then the largest, about 25%.
-* The segments sit at the top of the string, where the PMOS switches get at
-* least 1.2 V of gate drive.
-XR2a   top     s2a    vss  sky130_fd_pr__res_high_po w=1 l=21
-XR2b   s2a     s2b    vss  sky130_fd_pr__res_high_po w=1 l=21
-XR2c   s2b     s2c    vss  sky130_fd_pr__res_high_po w=1 l=21
-XR2d   s2c     s2d    vss  sky130_fd_pr__res_high_po w=1 l=21
-XR2e   s2d     mid2   vss  sky130_fd_pr__res_high_po w=1 l=21
-XMsw2  mid2    trimb2 top  vdd  sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-XR1a   mid2    s1a    vss  sky130_fd_pr__res_high_po w=1 l=21
-XR1b   s1a     mid1   vss  sky130_fd_pr__res_high_po w=1 l=21
-XMsw1  mid1    trimb1 mid2 vdd  sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-XR0a   mid1    mid0   vss  sky130_fd_pr__res_high_po w=1 l=21
-XMsw0  mid0    trimb0 mid1 vdd  sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-XRfa   mid0    sfa    vss  sky130_fd_pr__res_high_po w=1 l=21
-XRfb   sfa     sfb    vss  sky130_fd_pr__res_high_po w=1 l=21
-XRfc   sfb     sfc    vss  sky130_fd_pr__res_high_po w=1 l=21
-XRfd   sfc     vgb    vss  sky130_fd_pr__res_high_po w=1 l=21
+* Low-threshold PMOS, because a pfet_01v8 diode needs 1.35 V at ss and
+* -40 C, which leaves the XMk branch no headroom at VDD 1.62 V. The
+* replica side carries twice the current of the XMk side.
+XMpa   vx      pg     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=2    nf=4  ad=2.32  as=3.48  pd=18.32 ps=27.48
+XMpb   pg      pg     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=2    nf=2  ad=1.16  as=2.32  pd=9.16  ps=18.32
 
 * ----------------------------------------------------------------------------
-* Replica and clamp
+* Replica, multiple and cascode
 * ----------------------------------------------------------------------------
-* replica of one pair finger
-XMrep  vgb     vgb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XMrep is one pair finger, so VGB is the finger's own V_GS at the current
+* that sets its gm by the trim resistor. XMk runs at 1/16 of the replica's
+* current density.
+* XRx lifts vx about 0.2 V above VGB, and XMc then holds the drain of XMk
+* near 0.2 V at any VDD. With its drain on pg instead, XMk's DIBL moved the
+* pair current by 8% over the supply range.
+XMrep  vgb     vgb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XRx    vx      vgb    vss  sky130_fd_pr__res_high_po w=1 l=15
+XMc    pg      vx     nk   vss  sky130_fd_pr__nfet_01v8_lvt w=16   l=0.15 nf=16 ad=2.32  as=2.475 pd=20.64 ps=22.0
+XMk    nk      vgb    src  vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=8  ad=1.16  as=1.305 pd=10.32 ps=11.61
 
-* power-down clamp
-XMpd   vgb     enb    vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ----------------------------------------------------------------------------
+* Trim resistor
+* ----------------------------------------------------------------------------
+* 6.5 fixed units plus 1, 2 and 5 switched units, and a high bit shorts
+* its segment. The MSB carries 5 units, so that code 0 reaches 0.6 of the
+* code 4 current.
+XRf1   src     sf1    vss  sky130_fd_pr__res_high_po w=1 l=2.34
+XRf2   sf1     sf2    vss  sky130_fd_pr__res_high_po w=1 l=2.34
+XRf3   sf2     sf3    vss  sky130_fd_pr__res_high_po w=1 l=2.34
+XRf4   sf3     sf4    vss  sky130_fd_pr__res_high_po w=1 l=2.34
+XRf5   sf4     sf5    vss  sky130_fd_pr__res_high_po w=1 l=2.34
+XRf6   sf5     sf6    vss  sky130_fd_pr__res_high_po w=1 l=2.34
+XRfh   sf6     mid2   vss  sky130_fd_pr__res_high_po w=1 l=1.17
+
+XR2a   mid2    s2a    vss  sky130_fd_pr__res_high_po w=1 l=2.34
+XR2b   s2a     s2b    vss  sky130_fd_pr__res_high_po w=1 l=2.34
+XR2c   s2b     s2c    vss  sky130_fd_pr__res_high_po w=1 l=2.34
+XR2d   s2c     s2d    vss  sky130_fd_pr__res_high_po w=1 l=2.34
+XR2e   s2d     mid1   vss  sky130_fd_pr__res_high_po w=1 l=2.34
+XMsw2  mid2    trim2  mid1 vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+XR1a   mid1    s1a    vss  sky130_fd_pr__res_high_po w=1 l=2.34
+XR1b   s1a     mid0   vss  sky130_fd_pr__res_high_po w=1 l=2.34
+XMsw1  mid1    trim1  mid0 vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+XR0a   mid0    vss    vss  sky130_fd_pr__res_high_po w=1 l=2.34
+XMsw0  mid0    trim0  vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+* While VGB is below the replica's threshold, su is high and XMsu3 pulls pg
+* down, so the loop cannot rest at zero current. XMsu3 must not tie pg to
+* vgb: that stacks the two diodes across VDD, and at ss, -40 C and 1.62 V
+* they hold a second state near 1 uA.
+XMsu1  su      enb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=8    nf=1  ad=0.12  as=0.12  pd=1.4   ps=1.4
+XMsu2  su      vgb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMsu3  pg      su     vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1  ad=0.12  as=0.12  pd=1.4   ps=1.4
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+XMoff  pg      en     vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.25 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMsuc  su      enb    vss  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMpd   vgb     enb    vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
 * Decoupling
 * ----------------------------------------------------------------------------
-* 1.2 pF rather than 2 pF, so that code 0 at ss, -40 C and cap high still
-* settles in about 80 ns. The bottom plates sit on vss, which shorts their
-* substrate capacitance.
 XCg1   vgb     vss    sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 XCg2   vgb     vss    sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 

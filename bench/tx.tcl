@@ -19,12 +19,12 @@ set lsb_units  42
 set slope      -0.72e6
 
 # first guess by capacitor corner and temperature, from the codes that
-# earlier sign-off runs settled on at 2.44 GHz; a mismatch sample starts
-# from its corner's guess, which usually lands inside the tolerance
+# sign-off runs of the drawn core settled on at 2.44 GHz; a mismatch
+# sample starts from its corner's guess and moves up to about 8 MHz
 set first_index {
-    typ,27   280
-    high,-40 108   high,85  108
-    low,-40  490   low,85   490
+    typ,27   280   typ,-40  273   typ,85   284
+    high,-40 116   high,85  122
+    low,-40  465   low,85   478
 }
 set cap  [expr {[info exists env(SIGNOFF_CAP)] ? $env(SIGNOFF_CAP) : "typ"}]
 set temp [expr {[info exists env(SIGNOFF_TEMP)] ? round($env(SIGNOFF_TEMP)) : 27}]

@@ -19,6 +19,12 @@ amplifier. The chip's ADPLL locks the macro through a binary coarse bank and
 a unary fine bank of switched MIM capacitors and receives the carrier
 divided by 32 on DIVOUT.
 
+The pair, the coarse bank and the bank's plate drivers form haudo_core, the
+drawn core. It is laid out by layout/haudo_core.tcl in Magic from the kit's
+device generators and is simulated from its extraction in every bench. The
+transformer, the fine bank, the bias, the buffer, the prescaler and the
+decoupling are still schematics with estimated wire loads.
+
 2. Pins
 =======
 
@@ -104,13 +110,13 @@ both ends of the temperature range at every corner.
 4. Performance
 ==============
 
-The figures below come from the schematic with estimated wire loads, in the
-sign-off run (`signoff run signoff/haudo.toml`) that `make test` made in a
-clean clone of this circuit. Each is the worst over the corners,
-temperatures and samples that its row names. The buffer and tank benches
-run their own blocks, and every other bench runs the whole macro with
-haudo_ctrl in d_cosim. No block is drawn yet, so no figure comes from an
-extracted layout.
+The figures below come from the extracted netlist of the drawn core with
+every other block simulated from its schematic and estimated wire loads.
+The tx figures were read from the run folders of the whole sign-off run
+(`signoff run signoff/haudo.toml`) that `.ci/run` started in a clean clone
+of revision 55ed53a, before that run had finished. The others come from
+`signoff sim` runs of the same circuit, one bench at a time, and name their
+corners. Each is the worst over the points that were run.
 
 .. list-table::
    :header-rows: 1
@@ -119,92 +125,97 @@ extracted layout.
      - Limit
      - Figure
      - Worst at
-     - Bench
+     - Run
    * - Output power into 50 ohm at 2.44 GHz, VPA 0.7 V
      - at least 0 dBm
-     - +3.49 dBm
+     - +3.80 dBm
      - ss_cold, 85 C
-     - tx
+     - tx, sign-off run
    * - Output power at 27 C
      - at least 0 dBm
-     - +5.61 dBm
+     - +5.39 dBm
      - tt
-     - tx
+     - tx, sign-off run
    * - Drain efficiency, VPA 0.7 V
      - at least 15%
-     - 24.0%
+     - 25.0%
      - ss_cold, 85 C
-     - tx
+     - tx, sign-off run
    * - Drain efficiency at 27 C (stretch)
      - at least 25%
-     - 32.8%
+     - 32.4%
      - tt
-     - tx
+     - tx, sign-off run
    * - Total supply power, VPA 0.7 V
      - at most 12 mW
-     - 11.74 mW
+     - 11.32 mW
      - tt
-     - tx
+     - tx, sign-off run
    * - Carrier cycles per DIVOUT cycle
      - 31.9 to 32.1
-     - 32.00
-     - every corner
-     - tx
-   * - HD2, 8 fixed-seed mismatch samples
+     - 31.999 to 32.000
+     - every point run
+     - tx, sign-off run
+   * - HD2, fixed-seed mismatch samples
      - at most -30 dBc
-     - -68.3 dBc
-     - tt
-     - tx
-   * - Lowest frequency of the four extreme codes
-     - at most 2.400 GHz
-     - 2.334 GHz
-     - ff_hot
-     - range
+     - -69.0 dBc
+     - tt, sample 2
+     - tx, sign-off run, samples 1 and 2
    * - Highest frequency of the four extreme codes
      - at least 2.485 GHz
-     - 2.492 GHz
+     - 2.540 GHz
      - ss_cold
-     - range
-   * - Carrier to DIVOUT ratio at the extreme codes
-     - 31.9 to 32.1
-     - 31.96 to 32.00
+     - range, ss_cold
+   * - Lowest frequency of the four extreme codes
+     - at most 2.400 GHz
+     - 2.1785 GHz
+     - tt (ff_hot not run outside the sign-off run)
+     - range, tt
+   * - Top of the band, drawn core alone
+     - at least 2.485 GHz
+     - 2.5407 GHz
      - ss_cold
-     - range
+     - core, every corner
    * - EN to 90% of final amplitude, code (0,0)
      - at most 200 ns
-     - 81.6 ns
+     - 91.5 ns
      - ss_cold
-     - startup
-   * - Frequency after start-up, code (0,0)
-     - 2.0 to 3.0 GHz
-     - 2.53 to 2.80 GHz
-     - all
-     - startup
-   * - Buffer self-bias phase margin
-     - at least 45 deg
-     - 79.7 deg
-     - ss_cold
-     - buffer
-   * - EN to settled buffer bias
-     - at most 200 ns
-     - 14.8 ns
-     - ss_cold
-     - buffer
+     - startup, ss_cold
    * - Power-down current, both supplies
      - at most 10 uA
-     - 0.77 uA
+     - 0.73 uA
      - ff_hot
-     - powerdown
+     - powerdown, ff_hot
+   * - Largest device voltage, pair and bank switches, VPA 0.8 V
+     - at most 1.98 V
+     - 1.898 V
+     - ff_hot
+     - stress, ff_hot, before the constant-gm bias
+   * - Bias trim, code 0 and 7 over code 4
+     - at most 0.65, at least 1.5
+     - 0.59, 1.62
+     - ss_cold
+     - bias, every corner
+   * - VGB settling from EN
+     - at most 100 ns
+     - 63.5 ns
+     - ff_hot
+     - bias, every corner
+   * - VPA ring-back after a 12 mA step
+     - at most 10%
+     - 6.3%
+     - ss_cold
+     - bias, every corner
    * - Loop gain at an unwanted zero-phase frequency
      - at most 0.5
      - 0 (none up to 10 GHz)
      - all
-     - tank
+     - tank, every corner
    * - Phase noise at 1 MHz offset (stretch, estimate)
      - at most -110 dBc/Hz
-     - -119.9 dBc/Hz
+     - -119.4 dBc/Hz
      - tt
-     - pnoise
+     - pnoise, tt, before the constant-gm bias
    * - Fine step, monotonicity and span
      - 0.3 to 3 MHz, none, at least 1
      - not built
@@ -221,20 +232,20 @@ extracted layout.
      - 
      - selftest, flow (pending)
 
-At the typical corner the macro settles on code (6,41) for 2.4399 GHz with
-+5.61 dBm out, 32.8% drain efficiency, 11.74 mW from both supplies and HD2
-of -80.8 dBc without mismatch. The drain amplitude is 0.51 V at code
-(7,40), and the phase-noise estimate uses R_P1 86 ohm, Q_t 2.59 and a
-noise factor of 3.1 from the tank copy. The VPA centre tap ripples by 16.6 mV peak to
-peak. The two plots below come from doc/plots/make_plots.tcl (schematic, tt).
+At the typical corner the macro settles on code (6,28) for 2.4402 GHz with
++5.39 dBm out, 32.4% drain efficiency and 11.32 mW from both supplies, and
+a drain amplitude of 0.50 V (tx, sign-off run). The VPA centre tap ripples
+by 16.5 mV peak to peak there. The two plots below come from
+doc/plots/make_plots.tcl (schematic, tt) and predate the drawn core.
 
 .. image:: plots/loop_gain.png
 
 .. image:: plots/startup.png
 
 A coarse step settles in about 25 ns, because each unit's plates recharge
-through 40 kohm against 120 fF. DIVOUT gives one edge shortly after EN
-rises, before the oscillation starts, as the buffer's bias comes up.
+through 40 kohm against 120 fF. DIVOUT can give one edge shortly after EN
+rises, before the oscillation starts, as the buffer's bias comes up. The
+ADPLL must ignore DIVOUT for 200 ns after EN rises, the start-up limit.
 
 
 5. Test procedures
@@ -255,18 +266,21 @@ drives every logic pin through 1 kohm with 50 ps edges, clocks REFCLK at
      - Procedure
    * - tx
      - Searches the bank code for 2.44 GHz with a secant on the code index,
-       one full start from EN per code, and keeps the run closest to the
+       one full start from EN per code, and stops within 2.5 MHz of the
        target. The run is void when it ends more than 3 MHz away. Over 100
-       carrier periods from 105 ns it measures the frequency, the output
-       power (RMS of RFOUT into 50 ohm), the drain efficiency (output power
-       over the power drawn from VPA), the total power from both supplies,
-       the division ratio (two DIVOUT periods against the carrier period)
-       and HD2 (one-bin DFT at f and 2f over exactly 100 periods).
+       carrier periods from 130 ns it measures the frequency, the output
+       power at the fundamental (one-bin DFT of RFOUT into 50 ohm), the
+       drain efficiency (that power over the power drawn from VPA), the
+       total power from both supplies, the division ratio (two DIVOUT
+       periods against the carrier period) and HD2 (one-bin DFT at f and
+       2f over exactly 100 periods). Nothing is printed unless the carrier
+       amplitude stays within 2% over the window.
    * - range
-     - Starts once at code (0,0) and steps the pins to (0,63), (15,0) and
-       (15,63). Each code is measured over two DIVOUT periods and the 64
-       carrier cycles that start with them. The band edges are printed only
-       when every ratio lies within 31.9 to 32.1.
+     - Starts once at code (15,63) and steps the pins to (15,0), (0,0) and
+       (0,63). Each code is measured over one DIVOUT period and the 32
+       carrier cycles that start with it, once the amplitude has settled
+       within 2%. The band edges are printed only when every window is
+       settled and every ratio lies within 31.9 to 32.1.
    * - startup
      - EN rises at code (0,0), where the loop gain is lowest. The time from
        the EN pin's 50% point to the first RFOUT peak at 90% of the final
@@ -284,19 +298,48 @@ drives every logic pin through 1 kohm with 50 ps edges, clocks REFCLK at
      - AC of the tank with the loop broken at the gates, at codes (0,0) and
        (15,63). Prints the largest loop gain at any zero-phase frequency
        other than the wanted one up to 10 GHz.
+   * - stress
+     - The macro at VPA 0.8 V from EN at code (0,0), every bank switch off,
+       then at (15,63) from 95 ns, every switch on. Prints the largest
+       magnitude of V_GS, V_GD and V_DS of M1, M2 and all 78 bank switches.
+   * - bias
+     - The bias block with the core's gates as load. EN rises at trim code
+       0, then codes 1 to 7 follow. Prints the replica current at codes 0
+       and 7 over code 4, the trim reversals, the settling of VGB from EN
+       within 1%, and the ring-back of VPA after a 12 mA load step on the
+       decoupling.
+   * - core
+     - The drawn core alone in its own configuration, with the schematic
+       transformer, fine bank, bias, decoupling and buffer around it and no
+       logic. Started from EN at code (0,0); the frequency is taken over 64
+       carrier cycles from 150 ns once the amplitude has settled.
    * - pnoise
      - Phase-noise estimate from equation 5 of Peng et al. (IEEE JSSC 2017),
        with R_P1, Q_t and the noise factor from AC and .noise of a tank copy
        and the drain amplitude from a transient. ngspice has no periodic
        noise analysis, so this is an estimate.
 
-6. Status
+6. Drawn core
+=============
+
+haudo_core measures 99.4 um by 107.2 um (10654 um2) and its extraction
+holds 1281.5 fF of wiring capacitance (`make core`, which passes DRC in
+KLayout and Magic, netgen LVS and extraction). The pair is drawn as four
+rows of eight-finger groups of M1 and M2 interdigitated ABBA, with dummy
+columns and one guard ring. The 15 coarse units sit in a 4 x 4 array with
+one dummy. Bits 1 to 3 have their centroids at the array centre, and bit 0
+and the dummy share the central diagonal, so bit 0 is half a pitch off the
+centre in each direction. The vdp and vdn buses are mirrored in x but lie
+6.6 um apart in y. The plot comes from doc/plots/layout_plot.py.
+
+.. image:: plots/haudo_core_layout.png
+
+7. Status
 =========
 
-The first cut of every analog block is built as a schematic, and the whole
-macro runs at every corner with its logic. Not yet built: the real-number
-model and its bench, the production test mode and its bench, the logic's
-flow, the drawn core and the range sweep. They are listed in
-signoff/pending. The VPA decoupling takes about 0.16 mm2 of MIM, most of
+The whole macro runs at every corner with its logic and the core extracted.
+Not yet built: the real-number model and its bench, the production test
+mode and its bench, the logic's flow and the range sweep. They are listed
+in signoff/pending. The VPA decoupling takes about 0.16 mm2 of MIM, most of
 it a damped bank that keeps the bench's 1 nH supply from ringing, and the
 ripple at the centre tap exceeds the 10 mV aimed at in peak-to-peak terms.

@@ -223,3 +223,93 @@ and fix.
    * - 15.9 fF between the vdp and vdn buses.
      - Buses 1.6 um apart with metal4 under metal5.
      - Buses 5 um apart without metal4 strips (8.6 fF).
+
+4. Crossed corners
+==================
+
+Each block's shortest bench was run once at the crossings that the
+specification's ranges allow, outside CI, through a private configuration
+that adds these corners to the locked three (``signoff sim``, core
+extracted, other blocks schematic). The crossings are ss at 85 C, ff at
+-40 C, ff at 85 C with VDD 1.62 V and VPA 0.6 V, ss with res and cap low,
+ff with res and cap high, and for the buffer and prescaler the skewed
+corners sf and fs at 1.62 V and both temperature ends. The buffer bench
+was run in a copy that also drives the prescaler at 2.2, 2.6 and 3.0 GHz
+and reads the division ratio. No block stopped working and no row was
+missed. The bias settling at ss, 85 C comes closest to its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Crossing
+     - Bench
+     - Figures
+   * - ss, 1.62 V, 85 C, res and cap high
+     - buffer
+     - PM 84.0 deg, t_bias 17.8 ns, division 32.00 at 2.2 to 3.0 GHz
+   * - ff, 1.98 V, -40 C, res and cap low
+     - buffer
+     - PM 95.2 deg, t_bias 9.2 ns, division 32.00
+   * - ff, 1.62 V, 85 C, VPA 0.6 V, low
+     - buffer
+     - PM 94.0 deg, t_bias 10.9 ns, division 32.00
+   * - ss, 1.62 V, -40 C, res and cap low
+     - buffer
+     - PM 78.0 deg, t_bias 9.1 ns, division 32.00
+   * - ff, 1.98 V, 85 C, res and cap high
+     - buffer
+     - PM 96.4 deg, t_bias 16.8 ns, division 32.00
+   * - sf and fs, 1.62 V, -40 C and 85 C
+     - buffer
+     - PM 85.9 to 90.6 deg, t_bias 12.0 to 14.7 ns, division 31.999 to
+       32.001
+   * - ss, 85 C
+     - tank
+     - loop 2.605 / 2.090 GHz at (0,0) / (15,63), loop gain 1.20 to 1.35,
+       no spurious mode
+   * - ff, -40 C
+     - tank
+     - 2.904 / 2.366 GHz, loop gain 1.65 to 1.70, no spurious mode
+   * - ff, 1.62 V, 85 C, VPA 0.6 V
+     - tank
+     - 2.899 / 2.365 GHz, loop gain 1.50 to 1.64, no spurious mode
+   * - ss, res and cap low
+     - tank
+     - 2.893 / 2.364 GHz, loop gain 1.66 to 1.77, no spurious mode
+   * - ff, res and cap high
+     - tank
+     - 2.615 / 2.090 GHz, loop gain 1.31 to 1.43, no spurious mode
+   * - ss, 85 C
+     - bias
+     - t_vgb 98.4 ns (limit 100), trim 0.60 / 1.55, no reversal, VPA
+       ring-back 8.9%
+   * - ff, -40 C
+     - bias
+     - t_vgb 67.6 ns, trim 0.58 / 1.68, ring-back 6.7%
+   * - ff, 1.62 V, 85 C, VPA 0.6 V
+     - bias
+     - t_vgb 62.3 ns, trim 0.59 / 1.60, ring-back 5.6%
+   * - ss, res and cap low
+     - bias
+     - t_vgb 45.0 ns, trim 0.57 / 1.67, ring-back 6.5%
+   * - ff, res and cap high
+     - bias
+     - t_vgb 78.2 ns, trim 0.61 / 1.59, ring-back 8.9%
+
+The tank figures are small-signal loop frequencies. The large-signal
+oscillation runs about 2.5% lower, so the band at the crossings with
+opposite passives lies inside the band of the locked corners. The tx, range
+and startup benches of the whole macro were not run at the crossings.
+
+5. Mismatch
+===========
+
+The range bench ran once at tt with eight fixed-seed mismatch samples
+(``signoff sim signoff/haudo.toml range --corner tt --samples 8``, core
+extracted, 76 CPU minutes). The top of the band spread from 2.6542 to
+2.6649 GHz (sigma 4.0 MHz, nominal 2.6611 GHz) and the bottom from 2.1749
+to 2.1806 GHz (sigma 2.1 MHz), against margins of 176 and 220 MHz, and
+every division ratio was 32.000. The spread takes far less than a quarter
+of either margin, so no mismatch row was added. The startup bench was not
+run with mismatch samples.

@@ -20,56 +20,62 @@ carrier divided by 32.
      | coarse bank  | fine bank (63 units)              VSS
    +-+--------------+-+
    |  M1    x    M2   |<===== vgp, vgn (L3 5.62 nH, Q 5.9, centre tap VGB, C3)
-   +--------+---------+
+   +--------+---------+   pair, coarse bank and plate drivers: haudo_core, drawn
             VSS        vgp -> MIM -> self-biased inverter -> TSPC /2 -> /16 -> DIVOUT
                        vgn -> identical dummy load
-   VGB <- res_high_po string from VDD over a replica lvt finger, 3-bit trim,
-          pulled to VSS when EN is low
+   VGB <- constant-gm reference around a replica lvt finger, 3-bit trim of its
+          res_high_po resistor, pulled to VSS when EN is low; vpl = VPA/6
+          biases the bank plates
    haudo_ctrl (SystemVerilog): fine decoder, code and enable paths, test ports
 ```
 
 ## Results
 
 The table below lists each row of the specification with its limit, where
-it stands, and the bench that made it. Every figure comes from the schematic
-with estimated wire loads (no block is drawn yet), in the sign-off run
-`signoff run signoff/haudo.toml` that `make test` made in a clean clone of
-this circuit, and is the worst over the corners, temperatures and samples
-that its row names. The tx, range, startup, powerdown and pnoise benches run
-the whole macro with haudo_ctrl in d_cosim; the buffer and tank benches run
-their own blocks.
+it stands, and the run that made it. haudo_core is drawn and every figure
+below comes from its extracted netlist, with every other block simulated
+from its schematic and estimated wire loads ("core extracted, other blocks
+schematic"). The tx figures come from the whole sign-off run
+`signoff run signoff/haudo.toml` that `.ci/run` started in a clean clone of
+revision 55ed53a, read from its run folders while it ran; the others come
+from `signoff sim signoff/haudo.toml BENCH` runs of the same circuit, named
+in the last column. Each is the worst over the points that were run.
 
-| Row | Limit | Figure | Where | Source |
+| Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| Output power into 50 ohm, 2.44 GHz, VPA 0.7 V | at least 0 dBm | +3.49 dBm | ss_cold, 85 C | tx, schematic |
-| Output power at 27 C | at least 0 dBm | +5.61 dBm | tt | tx, schematic |
-| Drain efficiency, VPA 0.7 V | at least 15% | 24.0% | ss_cold, 85 C | tx, schematic |
-| Total supply power, VPA 0.7 V | at most 12 mW | 11.74 mW | tt | tx, schematic |
-| Carrier cycles per DIVOUT cycle | 31.9 to 32.1 | 32.00 | every corner | tx, schematic |
-| HD2 at the output, 8 mismatch samples | at most -30 dBc | -68.3 dBc | tt, sample 2 | tx, schematic |
-| Lowest frequency of the four extreme codes | at most 2.400 GHz | 2.334 GHz | ff_hot | range, schematic |
-| Highest frequency of the four extreme codes | at least 2.485 GHz | 2.492 GHz | ss_cold | range, schematic |
+| Output power into 50 ohm, 2.44 GHz, VPA 0.7 V | at least 0 dBm | +3.80 dBm | ss_cold, 85 C | tx, sign-off run |
+| Output power at 27 C | at least 0 dBm | +5.39 dBm | tt | tx, sign-off run |
+| Drain efficiency, VPA 0.7 V | at least 15% | 25.0% | ss_cold, 85 C | tx, sign-off run |
+| Total supply power, VPA 0.7 V | at most 12 mW | 11.32 mW | tt | tx, sign-off run |
+| Carrier cycles per DIVOUT cycle | 31.9 to 32.1 | 31.999 to 32.000 | every point run | tx, sign-off run |
+| HD2 at the output, mismatch samples | at most -30 dBc | -69.0 dBc | tt, sample 2 | tx, sign-off run (samples 1 and 2) |
+| Highest frequency of the four extreme codes | at least 2.485 GHz | 2.540 GHz | ss_cold | range, `--corner ss_cold` |
+| Lowest frequency of the four extreme codes | at most 2.400 GHz | 2.1785 GHz at tt; ff_hot, the worst corner, was not run outside the sign-off run (its small-signal loop frequency is 2.367 GHz, tank bench) | tt | range, `--corner tt` |
+| Top of the band on the drawn core | at least 2.485 GHz | 2.5407 GHz | ss_cold | core, own configuration |
+| EN to 90% of final amplitude | at most 200 ns | 91.5 ns | ss_cold | startup, `--corner ss_cold` |
+| Power-down current, both supplies | at most 10 uA | 0.73 uA | ff_hot | powerdown, `--corner ff_hot` |
 | Fine step, monotonicity, fine span | 0.3 to 3 MHz, none, at least 1 | not built | | model bench pending |
 | Model against transistors at mid code | at most 0.2% | not built | | model bench pending |
-| EN to 90% of final amplitude | at most 200 ns | 81.6 ns | ss_cold | startup, schematic |
-| Frequency after start-up | 2.0 to 3.0 GHz | 2.53 to 2.80 GHz | every corner | startup, schematic |
-| Buffer self-bias phase margin | at least 45 deg | 79.7 deg | ss_cold | buffer, schematic |
-| EN to settled buffer bias | at most 200 ns | 14.8 ns | ss_cold | buffer, schematic |
-| Power-down current, both supplies | at most 10 uA | 0.77 uA | ff_hot | powerdown, schematic |
 | Test-mode bench, reset test, slack, routing | | not built | | pending |
-| Phase noise at 1 MHz (stretch, estimate) | at most -110 dBc/Hz | -119.9 dBc/Hz | tt | pnoise, schematic, estimate |
-| Drain efficiency at 27 C (stretch) | at least 25% | 32.8% | tt | tx, schematic |
+| Phase noise at 1 MHz (stretch, estimate) | at most -110 dBc/Hz | -119.4 dBc/Hz | tt | pnoise, `--corner tt`, before the constant-gm bias |
+| Drain efficiency at 27 C (stretch) | at least 25% | 32.4% | tt | tx, sign-off run |
 
-The project adds three rows of its own. The largest loop gain at any
-unwanted zero-phase frequency up to 10 GHz is 0 at every corner (there is
-none), against at most 0.5 (tank bench, schematic). The carrier to DIVOUT
-ratio at the four extreme codes lies within 31.96 to 32.00 against 31.9 to
-32.1 (range bench, schematic). The tx bench also prints the VPA ripple at
-the centre tap, 16.6 mV peak to peak at tt, and the drain amplitude.
+The project's own rows, with the same provenance, read as follows. The
+largest device voltage over the pair and the 78 bank switches at VPA 0.8 V
+is 1.898 V at ff_hot against 1.98 V (stress, before the constant-gm bias).
+The bias trim spans 0.59 to 1.65 times its code-4 current with no reversal,
+VGB settles in 57 to 64 ns against 100 ns, and VPA rings back 6.3% at most
+(bias, every corner). The tank has no unwanted zero-phase frequency up to
+10 GHz at any corner (tank), and the carrier to DIVOUT ratio at the four
+extreme codes is 32.00 (range). At tt the macro settles on code (6,28) for
+2.4402 GHz with +5.39 dBm, 32.4% drain efficiency and 11.32 mW; the tt
+mismatch samples read 10.48 and 11.61 mW.
 
-The datasheet, doc/datasheet.rst, gives the pins, conditions and test
-procedures. The rows that are not built yet stand in signoff/pending, so
-the run ends in SIGNOFF OPEN.
+The drawn core measures 99.4 um by 107.2 um (10654 um2) and its extraction
+holds 1281.5 fF of wiring capacitance (`make core`). Its layout is shown
+in the datasheet. The whole sign-off run had not finished when these
+figures were taken; the rows that are not built stand in signoff/pending,
+so the run ends in SIGNOFF OPEN.
 
 ## Use
 
@@ -82,9 +88,11 @@ Two commands set everything up on a fresh machine of this kind:
 | `make tank` | loop gain of the tank with the loop broken, at the extreme codes |
 | `make plots` | remakes the datasheet plots in doc/plots from schematic runs at tt (needs Debian's gnuplot-nox) |
 
-`make core`, `make selftest`, `make pnr` and `make range-sweep` stop with a
-message, because the drawn core, the test mode, the logic flow and the sweep
-are not built yet. They are listed in signoff/pending.
+`make core` draws haudo_core in Magic (`make core-gds` alone writes
+build/core/haudo_core.gds) and runs its DRC, LVS and extraction through
+signoff. `make selftest`, `make pnr` and `make range-sweep` stop with a
+message, because the test mode, the logic flow and the sweep are not built
+yet. They are listed in signoff/pending.
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`). Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF
@@ -105,6 +113,13 @@ machine's image carries. .ci/run installs the Debian packages it uses.
 | doc/ | datasheet, design notes, design review record, attempts at missed limits |
 
 ## Simulation speed
+
+The figures below predate the drawn core and the constant-gm bias. The tx
+window now opens at 130 ns and each tx run lasts 177 ns, and the first
+guesses of the code search come from the sign-off run of the drawn core.
+`make test` prints the wall and CPU time of each configuration and of each
+bench.
+
 
 One run of the whole macro (about 220 MOSFETs, the logic in d_cosim, 5 ps
 maximum step, KLU) takes about 1.8 s of CPU per simulated ns when it runs

@@ -66,6 +66,15 @@ proc check_figures {name figures expect absent} {
     result $name 1
 }
 
+# .param lines for a stand-in, defaults overridden by params
+proc param_lines {defaults params} {
+    set lines ""
+    foreach {key value} [dict merge $defaults $params] {
+        append lines ".param $key = $value\n"
+    }
+    return $lines
+}
+
 # write a case deck, with some parameters changed, run it and judge it
 proc check_deck {name text params origin expect absent} {
     global work

@@ -11,10 +11,7 @@ set deck [read_file [file join $root bench core.sp]]
 proc check {name params expect absent} {
     global deck root
     set stub [file join $root tests cases core_stub.spice]
-    set extra ""
-    foreach {key value} [dict merge {f_osc 2.55e9 amp 0.5 grow 1p} $params] {
-        append extra ".param $key = $value\n"
-    }
+    set extra [param_lines {f_osc 2.55e9 amp 0.5 grow 1p} $params]
     set map [list \
         {.include $ROOT/spice/haudo_transformer.spice} ".include $stub\n.param vdd=1.8 vpa=0.7\n$extra" \
         {.include $ROOT/spice/haudo_fine_bank.spice} "" \

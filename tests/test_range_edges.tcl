@@ -13,10 +13,7 @@ set deck [read_file [file join $root bench range.sp]]
 proc check {name params expect absent} {
     global deck root
     set stub [file join $root tests cases vco_stub.spice]
-    set extra ""
-    foreach {key value} [dict merge {lsb 40 div_n 32 grow 1p slope 0 dip 0 dip_at 0} $params] {
-        append extra ".param $key = $value\n"
-    }
+    set extra [param_lines {lsb 40 div_n 32 grow 1p slope 0 dip 0 dip_at 0} $params]
     set text [string map [list \
         {.include $ROOT/spice/haudo_rf.spice} "" \
         {.include $ROOT/spice/haudo.spice} ".include $stub\n.param vdd=1.8 vpa=0.7\n$extra"] $deck]

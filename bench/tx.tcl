@@ -24,7 +24,7 @@ set slope      -0.72e6
 set first_index {
     typ,27   280   typ,-40  273   typ,85   284
     high,-40 116   high,85  122
-    low,-40  465   low,85   478
+    low,-40  461   low,85   478
 }
 set cap  [expr {[info exists env(SIGNOFF_CAP)] ? $env(SIGNOFF_CAP) : "typ"}]
 set temp [expr {[info exists env(SIGNOFF_TEMP)] ? round($env(SIGNOFF_TEMP)) : 27}]

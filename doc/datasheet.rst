@@ -158,9 +158,9 @@ corners. Each is the worst over the points that were run.
      - tx, sign-off run
    * - HD2, fixed-seed mismatch samples
      - at most -30 dBc
-     - -69.0 dBc
-     - tt, sample 2
-     - tx, sign-off run, samples 1 and 2
+     - -63.8 dBc
+     - tt, sample 3
+     - tx, sign-off run, samples 1 to 4
    * - Highest frequency of the four extreme codes
      - at least 2.485 GHz
      - 2.540 GHz

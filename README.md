@@ -48,7 +48,7 @@ in the last column. Each is the worst over the points that were run.
 | Drain efficiency, VPA 0.7 V | at least 15% | 25.0% | ss_cold, 85 C | tx, sign-off run |
 | Total supply power, VPA 0.7 V | at most 12 mW | 11.32 mW | tt | tx, sign-off run |
 | Carrier cycles per DIVOUT cycle | 31.9 to 32.1 | 31.999 to 32.000 | every point run | tx, sign-off run |
-| HD2 at the output, mismatch samples | at most -30 dBc | -69.0 dBc | tt, sample 2 | tx, sign-off run (samples 1 and 2) |
+| HD2 at the output, mismatch samples | at most -30 dBc | -63.8 dBc | tt, sample 3 | tx, sign-off run (samples 1 to 4) |
 | Highest frequency of the four extreme codes | at least 2.485 GHz | 2.540 GHz | ss_cold | range, `--corner ss_cold` |
 | Lowest frequency of the four extreme codes | at most 2.400 GHz | 2.1785 GHz at tt; ff_hot, the worst corner, was not run outside the sign-off run (its small-signal loop frequency is 2.367 GHz, tank bench) | tt | range, `--corner tt` |
 | Top of the band on the drawn core | at least 2.485 GHz | 2.5407 GHz | ss_cold | core, own configuration |

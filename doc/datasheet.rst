@@ -163,9 +163,9 @@ corners. Each is the worst over the points that were run.
      - tx, sign-off run, samples 1 to 4
    * - Highest frequency of the four extreme codes
      - at least 2.485 GHz
-     - 2.540 GHz
+     - 2.5388 GHz
      - ss_cold
-     - range, ss_cold
+     - range, sign-off run
    * - Lowest frequency of the four extreme codes
      - at most 2.400 GHz
      - 2.1785 GHz

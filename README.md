@@ -49,10 +49,10 @@ in the last column. Each is the worst over the points that were run.
 | Total supply power, VPA 0.7 V | at most 12 mW | 11.32 mW | tt | tx, sign-off run |
 | Carrier cycles per DIVOUT cycle | 31.9 to 32.1 | 31.999 to 32.000 | every point run | tx, sign-off run |
 | HD2 at the output, mismatch samples | at most -30 dBc | -63.8 dBc | tt, sample 3 | tx, sign-off run (samples 1 to 4) |
-| Highest frequency of the four extreme codes | at least 2.485 GHz | 2.540 GHz | ss_cold | range, `--corner ss_cold` |
+| Highest frequency of the four extreme codes | at least 2.485 GHz | 2.5388 GHz | ss_cold | range, sign-off run |
 | Lowest frequency of the four extreme codes | at most 2.400 GHz | 2.1785 GHz at tt; ff_hot, the worst corner, was not run outside the sign-off run (its small-signal loop frequency is 2.367 GHz, tank bench) | tt | range, `--corner tt` |
 | Top of the band on the drawn core | at least 2.485 GHz | 2.5407 GHz | ss_cold | core, own configuration |
-| EN to 90% of final amplitude | at most 200 ns | 91.5 ns | ss_cold | startup, `--corner ss_cold` |
+| EN to 90% of final amplitude | at most 200 ns | 91.5 ns | ss_cold | startup, sign-off run (ff_hot not yet read) |
 | Power-down current, both supplies | at most 10 uA | 0.73 uA | ff_hot | powerdown, `--corner ff_hot` |
 | Fine step, monotonicity, fine span | 0.3 to 3 MHz, none, at least 1 | not built | | model bench pending |
 | Model against transistors at mid code | at most 0.2% | not built | | model bench pending |

@@ -25,9 +25,9 @@ XMpb   pg      pg     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=2    nf=2  
 * XMrep is one pair finger, so VGB is the finger's own V_GS at the current
 * that sets its gm by the trim resistor. XMk runs at 1/16 of the replica's
 * current density.
-* XRx lifts vx about 0.2 V above VGB, and XMc then holds the drain of XMk
-* near 0.2 V at any VDD. With its drain on pg instead, XMk's DIBL moved the
-* pair current by 8% over the supply range.
+* XRx lifts vx about 0.1 V above VGB, and XMc then holds XMk's drain about
+* 0.15 V above its source at any VDD. With its drain on pg instead, XMk's
+* DIBL moved the pair's gm by 9% over the supply range.
 XMrep  vgb     vgb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XRx    vx      vgb    vss  sky130_fd_pr__res_high_po w=1 l=15
 XMc    pg      vx     nk   vss  sky130_fd_pr__nfet_01v8_lvt w=16   l=0.15 nf=16 ad=2.32  as=2.475 pd=20.64 ps=22.0
@@ -64,12 +64,13 @@ XMsw0  mid0    trim0  vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1  
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
-* While VGB is below the replica's threshold, su is high and XMsu3 pulls pg
-* down, so the loop cannot rest at zero current. XMsu3 must not tie pg to
-* vgb: that stacks the two diodes across VDD, and at ss, -40 C and 1.62 V
-* they hold a second state near 1 uA.
+* While VGB is low, su is high and XMsu3 pulls pg down, so the loop cannot
+* rest at zero current. XMsu2 lets go at a few uA of replica current. A
+* wider XMsu2 let go at VGB 0.5 V, from where the loop took over 300 ns to
+* settle. XMsu3 must not tie pg to vgb: that stacks the two diodes across
+* VDD, and at ss, -40 C and 1.62 V they hold a second state near 1 uA.
 XMsu1  su      enb    vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=8    nf=1  ad=0.12  as=0.12  pd=1.4   ps=1.4
-XMsu2  su      vgb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMsu2  su      vgb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMsu3  pg      su     vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1  ad=0.12  as=0.12  pd=1.4   ps=1.4
 
 * ----------------------------------------------------------------------------

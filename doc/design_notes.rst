@@ -200,6 +200,17 @@ and fix.
      - Constant-gm reference with a cascoded multiple of the replica and
        a trimmed source resistor. Loop gain 1.20 to 1.35 there, tt power
        unchanged.
+   * - The constant-gm reference held a second state near 1 uA at ss,
+       -40 C and 1.62 V.
+     - The start-up device tied pg to VGB, which stacked the PMOS and
+       replica diodes across VDD.
+     - The start-up device pulls pg to VSS while VGB is low.
+   * - The pair's gm moved 9% over the VDD range.
+     - The drain of XMk followed pg, so its DIBL varied with the supply.
+     - XRx and the cascode XMc hold XMk's drain near 0.15 V.
+   * - VGB was still 2% low 300 ns after a forced start state.
+     - A start-up release device of w 4 um let go too early.
+     - Release device at w 1 um.
    * - tx voided its run at ss_cold and 85 C with the amplitude still 4.6%
        short across a window from 105 ns.
      - VGB approaches its final value slowly there, so the amplitude

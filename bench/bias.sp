@@ -51,6 +51,7 @@ let ring_until = 85n
 
 * ---------------------------------------------------------------- VGB settling
 let vgb_until = 400n
+set vgb_label = t_vgb_ns
 .include $ROOT/bench/vgb_measure.spice
 
 * ---------------------------------------------------------------- trim table

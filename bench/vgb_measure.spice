@@ -3,7 +3,7 @@
 * ============================================================================
 * Goes inside the including deck's .control block after a transient with
 * v(en) and v(vgb), once vgb_until (s) is set to the end of the hold after
-* EN rises. VGB has settled when it stays within 1% of its final value, the
+* EN rises and the variable vgb_label to the figure's name. VGB has settled when it stays within 1% of its final value, the
 * mean of the last 40 ns. That mean must agree within 1 mV with the 40 ns
 * before it, and VGB must stay in the band through both, or nothing is
 * printed.
@@ -34,5 +34,5 @@ end
 
 if vgb_in gt vgb_en_time and vgb_tail lt 0.01 and abs(vgb_final - vgb_before) lt 1m
   let t_vgb_ns = (vgb_in - vgb_en_time)*1e9
-  echo "t_vgb_ns = $&t_vgb_ns"
+  echo "$vgb_label = $&t_vgb_ns"
 end

@@ -58,6 +58,11 @@ check vgb_late_rise   vgb_settle.sp vgb_measure.spice {start 1.3 bump 0.02}  {t_
 check vgb_too_slow    vgb_settle.sp vgb_measure.spice {tau 60n}              {} {t_vgb_ns}
 check vgb_drifting    vgb_settle.sp vgb_measure.spice {drift 1e5}            {} {t_vgb_ns}
 check vgb_enable_low  vgb_settle.sp vgb_measure.spice {en_high 0}            {} {t_vgb_ns}
+# the figure takes the name that the deck gives it, and none without one
+check vgb_named       vgb_settle.sp vgb_measure.spice {} {t_vgb_state2_ns 69.08 0.5} {t_vgb_ns} \
+    [list "set vgb_label = t_vgb_ns" "set vgb_label = t_vgb_state2_ns"]
+check vgb_no_label    vgb_settle.sp vgb_measure.spice {} {} {t_vgb_ns} \
+    [list "set vgb_label = t_vgb_ns" ""]
 
 # ----------------------------------------------------------------------------
 # VPA ring-back

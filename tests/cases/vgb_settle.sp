@@ -24,6 +24,7 @@ Rvgb  vgb 0 1k
 set num_threads=1
 tran 0.1n 400n 0 0.1n
 let vgb_until = 400n
+set vgb_label = t_vgb_ns
 .include MEASURE
 .endc
 .end

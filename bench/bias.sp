@@ -42,7 +42,7 @@ Rgn      vgb     vgn 7.3
 .control
 set num_threads=1
 save v(en) v(vgb) v(vpa) @m.xbias.xmrep.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 20p 1800n 0 20p
+tran 20p 1800n 0 50p
 
 * ---------------------------------------------------------------- VPA load step
 let ring_step = 5n

@@ -65,7 +65,7 @@ foreach run 1 2 3
   alterparam state = $run
   reset
   save v(en) v(vgb)
-  tran 20p 500n 0 20p
+  tran 20p 500n 0 0.2n
   let vgb_until = 500n
   set vgb_label = t_vgb_state{$run}_ns
   .include $ROOT/bench/vgb_measure.spice

@@ -32,17 +32,25 @@ if {[info exists env(TX_TOP)]} {
 
 set template [read_file [file join $root bench tx_run.sp]]
 
-# one run at a code; returns a dict of the printed figures
-proc run_code {coarse fine} {
+# one run at a code, measured over the 47 ns from start (ns); returns a
+# dict of the printed figures, with unsettled 1 when the run was void
+# because the amplitude still moved over the window
+proc run_code {coarse fine {start 130}} {
     global template work root top env
     set deck [string map [list MODELS $env(SIGNOFF_HEADER) CELLS $env(SIGNOFF_NETLIST) \
-        TOP $top ROOT $root COARSE $coarse FINE $fine] $template]
-    set name [file join $work run_${coarse}_${fine}]
+        TOP $top ROOT $root COARSE $coarse FINE $fine \
+        WSTART ${start}n WSTOP [expr {$start + 47}]n] $template]
+    set name [file join $work run_${coarse}_${fine}_${start}]
     write_file $name.sp $deck
     if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
         puts stderr "macro_run: ngspice failed at code ($coarse,$fine): $message"
         exit 1
     }
-    return [dict merge [dict create coarse $coarse fine $fine] [figures_of [read_file $name.log]]]
+    set log [read_file $name.log]
+    set figures [dict merge [dict create coarse $coarse fine $fine] [figures_of $log]]
+    if {[string match "*tx: amplitude moved by*run void*" $log]} {
+        dict set figures unsettled 1
+    }
+    return $figures
 }
 

@@ -26,12 +26,12 @@ build/rtl/haudo_ctrl.vvp: rtl/haudo_ctrl.sv bench/haudo_ctrl_cosim.sv
 
 # ---------------------------------------------------------------- simulation
 # whole macro, tx bench, one point
-sim: rtl
+sim: rtl core-gds
 	signoff sim $(SIGNOFF_CONFIG) tx --corner $(signoff_corner) \
 	  --at temp=$(TEMP) --at vpa=$(VPA) --samples 0
 
 # loop gain of the tank at the extreme codes, one corner
-tank:
+tank: core-gds
 	signoff sim $(SIGNOFF_CONFIG) tank --corner $(signoff_corner)
 
 # ---------------------------------------------------------------- tests

@@ -308,6 +308,12 @@ drives every logic pin through 1 kohm with 50 ps edges, clocks REFCLK at
        and 7 over code 4, the trim reversals, the settling of VGB from EN
        within 1%, and the ring-back of VPA after a 12 mA load step on the
        decoupling.
+   * - bias_start
+     - The bias block as in the bias bench, at trim code 0, started three
+       times from a forced state: VDD and EN rising together in 20 ns; the
+       mirror gate and VGB held at VDD/2 until EN rises; the mirror gate
+       held at VSS and VGB at VDD until EN rises. Prints, for each, the
+       settling of VGB within 1% of its final value, from EN's 50% point.
    * - core
      - The drawn core alone in its own configuration, with the schematic
        transformer, fine bank, bias, decoupling and buffer around it and no

@@ -42,12 +42,16 @@ Rgn      vgb     vgn 7.3
 .control
 set num_threads=1
 save v(en) v(vgb) v(vpa) @m.xbias.xmrep.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 20p 1800n 0 50p
 
 * ---------------------------------------------------------------- VPA load step
+* the decoupling rings near 1 GHz, so the step gets a run of its own at a
+* 20 ps largest step, and the slow bias figures a second run at 0.5 ns
+tran 20p 90n 0 20p
 let ring_step = 5n
 let ring_until = 85n
 .include $ROOT/bench/ring_measure.spice
+
+tran 20p 1800n 0 0.5n
 
 * ---------------------------------------------------------------- VGB settling
 let vgb_until = 400n

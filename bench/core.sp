@@ -5,11 +5,11 @@ HAUDO core, top of the band at code (0,0)
 * The core's own configuration lists haudo_core alone, so the deck includes
 * the schematics of the blocks around it. The buffer is the gate load, and
 * a capacitor stands for the prescaler's first stage on its output.
-* VGB settling sets the start-up time, which at ss_cold ends near 90 ns on
-* the schematic and near 125 ns with the drawn core (this bench,
-* extracted), so the frequency is taken over 64 carrier cycles from
-* 150 ns. It counts only once the amplitude has settled, and only in the
-* lower tank mode (2.0 to 3.0 GHz).
+* VGB settles about 65 ns after EN (bias bench), and the whole macro
+* reaches 90% of its amplitude within 45 ns at every corner (startup
+* bench, core extracted), so the frequency is taken over 64 carrier cycles
+* from 100 ns. It counts only once the amplitude has settled, and only in
+* the lower tank mode (2.0 to 3.0 GHz).
 .include $ROOT/spice/haudo_transformer.spice
 .include $ROOT/spice/haudo_fine_bank.spice
 .include $ROOT/spice/haudo_bias.spice
@@ -75,13 +75,13 @@ Inoise   0 rfout dc 0 trrandom(2 50p 0 1.82u 0)
 .control
 set num_threads=1
 save v(rfout)
-tran 5p 185n 0 5p
+tran 5p 135n 0 5p
 
-* 64 carrier cycles from the first rising crossing after 150 ns
+* 64 carrier cycles from the first rising crossing after 100 ns
 let tstart = -1
 let tper = -1
-meas tran tstart when v(rfout)=0 td=150n rise=1
-meas tran tper trig v(rfout) val=0 td=150n rise=1 targ v(rfout) val=0 td=150n rise=65
+meas tran tstart when v(rfout)=0 td=100n rise=1
+meas tran tper trig v(rfout) val=0 td=100n rise=1 targ v(rfout) val=0 td=100n rise=65
 
 let settled = 0
 if tper gt 0

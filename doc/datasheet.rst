@@ -112,11 +112,10 @@ both ends of the temperature range at every corner.
 
 The figures below come from the extracted netlist of the drawn core with
 every other block simulated from its schematic and estimated wire loads.
-The tx figures were read from the run folders of the whole sign-off run
-(`signoff run signoff/haudo.toml`) that `.ci/run` started in a clean clone
-of revision 55ed53a, before that run had finished. The others come from
-`signoff sim` runs of the same circuit, one bench at a time, and name their
-corners. Each is the worst over the points that were run.
+All come from the whole sign-off runs (`signoff run signoff/haudo.toml`
+and `signoff/haudo_core.toml`) that `.ci/run` made in a clean clone of
+revision 240cd89, which ended with 83 tests passed and none failed. Each
+is the worst over the corners and points that were run.
 
 .. list-table::
    :header-rows: 1
@@ -128,114 +127,140 @@ corners. Each is the worst over the points that were run.
      - Run
    * - Output power into 50 ohm at 2.44 GHz, VPA 0.7 V
      - at least 0 dBm
-     - +3.80 dBm
+     - +3.85 dBm
      - ss_cold, 85 C
-     - tx, sign-off run
+     - tx
    * - Output power at 27 C
      - at least 0 dBm
-     - +5.39 dBm
+     - +5.40 dBm
      - tt
-     - tx, sign-off run
+     - tx
    * - Drain efficiency, VPA 0.7 V
      - at least 15%
-     - 25.0%
+     - 25.1%
      - ss_cold, 85 C
-     - tx, sign-off run
+     - tx
    * - Drain efficiency at 27 C (stretch)
      - at least 25%
-     - 32.4%
+     - 32.5%
      - tt
-     - tx, sign-off run
+     - tx
    * - Total supply power, VPA 0.7 V
      - at most 12 mW
-     - 11.32 mW
+     - 11.34 mW
      - tt
-     - tx, sign-off run
+     - tx
    * - Carrier cycles per DIVOUT cycle
      - 31.9 to 32.1
-     - 31.999 to 32.000
-     - every point run
-     - tx, sign-off run
+     - 32.000 to 32.002
+     - every point
+     - tx
    * - HD2, fixed-seed mismatch samples
      - at most -30 dBc
-     - -63.8 dBc
+     - -63.9 dBc
      - tt, sample 3
-     - tx, sign-off run, samples 1 to 4
+     - tx, samples 1 to 8
    * - Highest frequency of the four extreme codes
      - at least 2.485 GHz
-     - 2.5388 GHz
+     - 2.5389 GHz
      - ss_cold
-     - range, sign-off run
+     - range
    * - Lowest frequency of the four extreme codes
      - at most 2.400 GHz
-     - 2.1785 GHz
-     - tt (ff_hot not run outside the sign-off run)
-     - range, tt
+     - 2.3095 GHz
+     - ff_hot
+     - range
+   * - Carrier to DIVOUT ratio at the extreme codes
+     - 31.9 to 32.1
+     - 31.999 to 32.002
+     - ss_cold
+     - range
    * - Top of the band, drawn core alone
      - at least 2.485 GHz
-     - 2.5407 GHz
+     - 2.5398 GHz
      - ss_cold
-     - core, every corner
+     - core, own configuration
    * - EN to 90% of final amplitude, code (0,0)
      - at most 200 ns
-     - 91.5 ns
+     - 44.7 ns
      - ss_cold
-     - startup, ss_cold
+     - startup
+   * - Frequency after start-up, code (0,0)
+     - 2.0 to 3.0 GHz
+     - 2.540 to 2.789 GHz
+     - ss_cold, ff_hot
+     - startup
+   * - Buffer loop phase margin
+     - at least 45 deg
+     - 79.7 deg
+     - ss_cold
+     - buffer
+   * - EN to settled buffer self-bias
+     - at most 200 ns
+     - 14.8 ns
+     - ss_cold
+     - buffer
    * - Power-down current, both supplies
      - at most 10 uA
      - 0.73 uA
      - ff_hot
-     - powerdown, ff_hot
+     - powerdown
    * - Largest device voltage, pair and bank switches, VPA 0.8 V
      - at most 1.98 V
-     - 1.898 V
+     - 1.897 V
      - ff_hot
-     - stress, ff_hot, before the constant-gm bias
+     - stress
    * - Bias trim, code 0 and 7 over code 4
      - at most 0.65, at least 1.5
-     - 0.59, 1.62
+     - 0.590, 1.616
      - ss_cold
-     - bias, every corner
+     - bias
    * - VGB settling from EN
      - at most 100 ns
-     - 63.5 ns
-     - ff_hot
-     - bias, every corner
+     - 66.7 ns
+     - tt
+     - bias
+   * - VGB settling from a forced state
+     - at most 200 ns
+     - 74.8 ns
+     - tt, supply ramp
+     - bias_start
    * - VPA ring-back after a 12 mA step
      - at most 10%
-     - 6.3%
+     - 6.4%
      - ss_cold
-     - bias, every corner
+     - bias
    * - Loop gain at an unwanted zero-phase frequency
      - at most 0.5
      - 0 (none up to 10 GHz)
      - all
-     - tank, every corner
+     - tank
    * - Phase noise at 1 MHz offset (stretch, estimate)
      - at most -110 dBc/Hz
      - -119.4 dBc/Hz
      - tt
-     - pnoise, tt, before the constant-gm bias
+     - pnoise
    * - Fine step, monotonicity and span
      - 0.3 to 3 MHz, none, at least 1
      - not built
-     - 
+     -
      - model (pending)
    * - Model against transistors at mid code
      - at most 0.2%
      - not built
-     - 
+     -
      - model (pending)
    * - Test-mode bench, reset test, setup and hold slack, routing
      - none failed, 0, at least 0, 0
      - not built
-     - 
+     -
      - selftest, flow (pending)
 
-At the typical corner the macro settles on code (6,28) for 2.4402 GHz with
-+5.39 dBm out, 32.4% drain efficiency and 11.32 mW from both supplies, and
-a drain amplitude of 0.50 V (tx, sign-off run). The VPA centre tap ripples
-by 16.5 mV peak to peak there. The two plots below come from
+At the typical corner the macro settles on code (6,28) for 2.4400 GHz with
++5.40 dBm out, 32.5% drain efficiency and 11.34 mW from both supplies, and
+a drain amplitude of 0.50 V (tx, the same sign-off run). The VPA centre tap
+ripples by 16.5 mV peak to peak there. The eight tt mismatch samples draw
+9.51 to 11.64 mW. The two plots below come from
 doc/plots/make_plots.tcl (schematic, tt) and predate the drawn core.
 
 .. image:: plots/loop_gain.png
@@ -268,7 +293,8 @@ drives every logic pin through 1 kohm with 50 ps edges, clocks REFCLK at
      - Searches the bank code for 2.44 GHz with a secant on the code index,
        one full start from EN per code, and stops within 2.5 MHz of the
        target. The run is void when it ends more than 3 MHz away. Over 100
-       carrier periods from 130 ns it measures the frequency, the output
+       carrier periods from 80 ns (130 ns at the slow process, or when a
+       run is still settling at 80 ns) it measures the frequency, the output
        power at the fundamental (one-bin DFT of RFOUT into 50 ohm), the
        drain efficiency (that power over the power drawn from VPA), the
        total power from both supplies, the division ratio (two DIVOUT
@@ -284,8 +310,9 @@ drives every logic pin through 1 kohm with 50 ps edges, clocks REFCLK at
    * - startup
      - EN rises at code (0,0), where the loop gain is lowest. The time from
        the EN pin's 50% point to the first RFOUT peak at 90% of the final
-       amplitude is reported, with the frequency at the end of the run. A
-       run whose final amplitude stays below 0.1 V is void.
+       amplitude (the peak over 110 to 120 ns) is reported, with the
+       frequency over 40 cycles from 100 ns. A run whose final amplitude
+       stays below 0.1 V is void.
    * - powerdown
      - EN stays low and the prescaler's formerly dynamic nodes start at
        mid-supply. The current from both supplies is averaged over 200 to
@@ -306,8 +333,8 @@ drives every logic pin through 1 kohm with 50 ps edges, clocks REFCLK at
      - The bias block with the core's gates as load. EN rises at trim code
        0, then codes 1 to 7 follow. Prints the replica current at codes 0
        and 7 over code 4, the trim reversals, the settling of VGB from EN
-       within 1%, and the ring-back of VPA after a 12 mA load step on the
-       decoupling.
+       within 1%, and, in a run of its own at a 20 ps step, the ring-back
+       of VPA after a 12 mA load step on the decoupling.
    * - bias_start
      - The bias block as in the bias bench, at trim code 0, started three
        times from a forced state: VDD and EN rising together in 20 ns; the
@@ -318,7 +345,7 @@ drives every logic pin through 1 kohm with 50 ps edges, clocks REFCLK at
      - The drawn core alone in its own configuration, with the schematic
        transformer, fine bank, bias, decoupling and buffer around it and no
        logic. Started from EN at code (0,0); the frequency is taken over 64
-       carrier cycles from 150 ns once the amplitude has settled.
+       carrier cycles from 100 ns once the amplitude has settled.
    * - pnoise
      - Phase-noise estimate from equation 5 of Peng et al. (IEEE JSSC 2017),
        with R_P1, Q_t and the noise factor from AC and .noise of a tank copy

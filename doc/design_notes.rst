@@ -216,6 +216,26 @@ and fix.
      - VGB approaches its final value slowly there, so the amplitude
        keeps growing after t90.
      - The tx window starts at 130 ns.
+   * - The clean-clone sign-off run took 217 CPU minutes, over the 200
+       aimed at; tx took 127 of them at 177 ns a run.
+     - Every tx run waited for the slowest corner's start-up, and the
+       bias benches ran at a 20 ps largest step.
+     - tx measures from 80 ns at the typical and fast process and from
+       130 ns at the slow one (197 CPU minutes in the next clean-clone
+       run). Then the core bench measures from 100 ns instead of 150 ns
+       (2.5398 GHz at ss_cold either way), the startup run ends at
+       120 ns instead of 150 ns (t90 44.662 ns at ss_cold either way),
+       the bias bench runs the VPA step alone at 20 ps and the rest at
+       0.5 ns (ring-back 4.98%, VGB 66.70 against 66.75 ns at tt), and
+       bias_start runs at 0.2 ns (same figures to 0.01 ns).
+   * - tt mismatch sample 5 was void in a window from 80 ns, its amplitude
+       moving 2.6% (tx, tt, core extracted).
+     - VGB settles about 66 ns after EN at tt (bias bench), and the
+       amplitude follows it.
+     - A run that is still settling at 80 ns is repeated from 130 ns, which
+       then holds for the rest of that point's search; at (6,28) the tt
+       figures from 80 ns agree with those from 130 ns within 0.01 dB and
+       0.2% of power.
    * - Magic drew the core into a generated device cell.
      - ``cellname list self`` returns the selected instance's cell.
      - The script uses ``cellname list window``.

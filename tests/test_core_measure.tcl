@@ -25,9 +25,9 @@ proc check {name params expect absent} {
 
 check core_known       {}                {f_high_ghz 2.550 0.001 amplitude_drift_pct 0 0.1} {}
 check core_low_in_band {f_osc 2.05e9}    {f_high_ghz 2.050 0.001} {}
-# growth with a 60 ns time constant moves the amplitude by 3.07% between
-# the ends of the first and last stretches (149.3 and 175.1 ns)
-check core_still_growing {grow 60n}      {amplitude_drift_pct 3.07 0.15} {f_high_ghz}
+# growth with a 60 ns time constant moves the amplitude by 7.62% between
+# the ends of the first and last stretches (99.3 and 125.1 ns)
+check core_still_growing {grow 60n}      {amplitude_drift_pct 7.62 0.3} {f_high_ghz}
 # the upper tank mode and a carrier below the band are not the top edge
 check core_upper_mode  {f_osc 6.1e9}     {} {f_high_ghz}
 check core_below_mode  {f_osc 1.9e9}     {} {f_high_ghz}

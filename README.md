@@ -35,47 +35,50 @@ The table below lists each row of the specification with its limit, where
 it stands, and the run that made it. haudo_core is drawn and every figure
 below comes from its extracted netlist, with every other block simulated
 from its schematic and estimated wire loads ("core extracted, other blocks
-schematic"). The tx figures come from the whole sign-off run
-`signoff run signoff/haudo.toml` that `.ci/run` started in a clean clone of
-revision 55ed53a, read from its run folders while it ran; the others come
-from `signoff sim signoff/haudo.toml BENCH` runs of the same circuit, named
-in the last column. Each is the worst over the points that were run.
+schematic"). All figures come from the whole sign-off run
+`signoff run signoff/haudo.toml` (and `signoff/haudo_core.toml`) that
+`.ci/run` made in a clean clone of revision 240cd89, which ended with
+83 tests passed and none failed. Each is the worst over the points that
+were run.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| Output power into 50 ohm, 2.44 GHz, VPA 0.7 V | at least 0 dBm | +3.80 dBm | ss_cold, 85 C | tx, sign-off run |
-| Output power at 27 C | at least 0 dBm | +5.39 dBm | tt | tx, sign-off run |
-| Drain efficiency, VPA 0.7 V | at least 15% | 25.0% | ss_cold, 85 C | tx, sign-off run |
-| Total supply power, VPA 0.7 V | at most 12 mW | 11.32 mW | tt | tx, sign-off run |
-| Carrier cycles per DIVOUT cycle | 31.9 to 32.1 | 31.999 to 32.000 | every point run | tx, sign-off run |
-| HD2 at the output, mismatch samples | at most -30 dBc | -63.8 dBc | tt, sample 3 | tx, sign-off run (samples 1 to 4) |
-| Highest frequency of the four extreme codes | at least 2.485 GHz | 2.5388 GHz | ss_cold | range, sign-off run |
-| Lowest frequency of the four extreme codes | at most 2.400 GHz | 2.1785 GHz at tt; ff_hot, the worst corner, was not run outside the sign-off run (its small-signal loop frequency is 2.367 GHz, tank bench) | tt | range, `--corner tt` |
-| Top of the band on the drawn core | at least 2.485 GHz | 2.5407 GHz | ss_cold | core, own configuration |
-| EN to 90% of final amplitude | at most 200 ns | 91.5 ns | ss_cold | startup, sign-off run (ff_hot not yet read) |
-| Power-down current, both supplies | at most 10 uA | 0.73 uA | ff_hot | powerdown, `--corner ff_hot` |
+| Output power into 50 ohm, 2.44 GHz, VPA 0.7 V | at least 0 dBm | +3.85 dBm | ss_cold, 85 C | tx |
+| Output power at 27 C | at least 0 dBm | +5.40 dBm | tt | tx |
+| Drain efficiency, VPA 0.7 V | at least 15% | 25.1% | ss_cold, 85 C | tx |
+| Total supply power, VPA 0.7 V | at most 12 mW | 11.34 mW | tt | tx |
+| Carrier cycles per DIVOUT cycle | 31.9 to 32.1 | 32.000 to 32.002 | every point | tx |
+| HD2 at the output, mismatch samples | at most -30 dBc | -63.9 dBc | tt, sample 3 | tx, samples 1 to 8 |
+| Highest frequency of the four extreme codes | at least 2.485 GHz | 2.5389 GHz | ss_cold | range |
+| Lowest frequency of the four extreme codes | at most 2.400 GHz | 2.3095 GHz | ff_hot | range |
+| Top of the band on the drawn core | at least 2.485 GHz | 2.5398 GHz | ss_cold | core, own configuration |
+| EN to 90% of final amplitude | at most 200 ns | 44.7 ns | ss_cold | startup |
+| Frequency after start-up | 2.0 to 3.0 GHz | 2.540 to 2.789 GHz | every corner | startup |
+| Buffer loop phase margin, bias settling | at least 45 deg, at most 200 ns | 79.7 deg, 14.8 ns | ss_cold | buffer |
+| Power-down current, both supplies | at most 10 uA | 0.73 uA | ff_hot | powerdown |
 | Fine step, monotonicity, fine span | 0.3 to 3 MHz, none, at least 1 | not built | | model bench pending |
 | Model against transistors at mid code | at most 0.2% | not built | | model bench pending |
 | Test-mode bench, reset test, slack, routing | | not built | | pending |
-| Phase noise at 1 MHz (stretch, estimate) | at most -110 dBc/Hz | -119.4 dBc/Hz | tt | pnoise, `--corner tt`, before the constant-gm bias |
-| Drain efficiency at 27 C (stretch) | at least 25% | 32.4% | tt | tx, sign-off run |
+| Phase noise at 1 MHz (stretch, estimate) | at most -110 dBc/Hz | -119.4 dBc/Hz | tt | pnoise |
+| Drain efficiency at 27 C (stretch) | at least 25% | 32.5% | tt | tx |
 
-The project's own rows, with the same provenance, read as follows. The
-largest device voltage over the pair and the 78 bank switches at VPA 0.8 V
-is 1.898 V at ff_hot against 1.98 V (stress, before the constant-gm bias).
-The bias trim spans 0.59 to 1.65 times its code-4 current with no reversal,
-VGB settles in 57 to 64 ns against 100 ns, and VPA rings back 6.3% at most
-(bias, every corner). The tank has no unwanted zero-phase frequency up to
-10 GHz at any corner (tank), and the carrier to DIVOUT ratio at the four
-extreme codes is 32.00 (range). At tt the macro settles on code (6,28) for
-2.4402 GHz with +5.39 dBm, 32.4% drain efficiency and 11.32 mW; the tt
-mismatch samples read 10.48 and 11.61 mW.
+The project's own rows come from the same run. The largest device voltage
+over the pair and the 78 bank switches at VPA 0.8 V is 1.897 V at ff_hot
+against 1.98 V (stress). The bias trim spans 0.59 to 1.65 times its code-4
+current with no reversal, VGB settles in 62 to 67 ns against 100 ns, and
+VPA rings back 6.4% at most (bias). From three forced states (a 20 ns
+supply ramp with EN high, mirror gate and VGB held at VDD/2, and held
+overdriven) VGB settles within 75 ns against 200 ns (bias_start). The
+tank has no unwanted zero-phase frequency up to 10 GHz at any corner
+(tank), and the carrier to DIVOUT ratio at the four extreme codes lies
+within 31.999 to 32.002 (range). At tt the macro settles on code (6,28)
+for 2.4400 GHz with +5.40 dBm, 32.5% drain efficiency and 11.34 mW; the
+eight tt mismatch samples read 9.51 to 11.64 mW.
 
 The drawn core measures 99.4 um by 107.2 um (10654 um2) and its extraction
-holds 1281.5 fF of wiring capacitance (`make core`). Its layout is shown
-in the datasheet. The whole sign-off run had not finished when these
-figures were taken; the rows that are not built stand in signoff/pending,
-so the run ends in SIGNOFF OPEN.
+holds 1281.5 fF of wiring capacitance (`make core`, which passes DRC, LVS
+and extraction). Its layout is shown in the datasheet. The rows that are
+not built stand in signoff/pending, so the run ends in SIGNOFF OPEN.
 
 ## Use
 
@@ -83,7 +86,7 @@ Two commands set everything up on a fresh machine of this kind:
 
 | Command | What it does |
 |---|---|
-| `make sim CORNER=ss TEMP=-40 VPA=0.7` | builds the logic and runs the tx bench of the whole macro at one point (CORNER is tt, ss or ff) |
+| `make sim CORNER=ss TEMP=-40 VPA=0.7` | builds the logic, draws the core and runs the tx bench of the whole macro at one point (CORNER is tt, ss or ff) |
 | `make test` | runs the project's own tests, then `signoff run signoff/haudo.toml` whole, prints signoff/pending, and ends on a line 'N passed, N failed' |
 | `make tank` | loop gain of the tank with the loop broken, at the extreme codes |
 | `make plots` | remakes the datasheet plots in doc/plots from schematic runs at tt (needs Debian's gnuplot-nox) |
@@ -114,17 +117,16 @@ machine's image carries. .ci/run installs the Debian packages it uses.
 
 ## Simulation speed
 
-The figures below predate the drawn core and the constant-gm bias. The tx
-window now opens at 130 ns and each tx run lasts 177 ns, and the first
-guesses of the code search come from the sign-off run of the drawn core.
-`make test` prints the wall and CPU time of each configuration and of each
-bench.
-
-
-One run of the whole macro (about 220 MOSFETs, the logic in d_cosim, 5 ps
-maximum step, KLU) takes about 1.8 s of CPU per simulated ns when it runs
-alone, and 2.4 to 2.9 s per ns of wall time when eight runs share the eight
-cores. Each tx point is one to four starts of 150 ns. The whole `make test`
-took 33 minutes on 8 cores (231 CPU minutes) in a clean clone, longer than
-the 30 minutes aimed at and within the 120-minute limit. The tx bench, with
-15 points of which 8 are mismatch samples, takes about two thirds of it.
+One run of the whole macro (about 220 MOSFETs and the extracted core, the
+logic in d_cosim, 5 ps largest step, KLU) takes about 1.9 s of CPU per
+simulated ns when eight runs share the eight cores. A tx point is one or
+more starts from EN of 127 ns (177 ns at the slow process, or when a run
+is still settling at 80 ns). `make test` prints the wall and CPU time of
+each configuration and each bench. The clean-clone `.ci/run` of revision
+240cd89 took 33.9 minutes on 8 cores and 197 CPU minutes for the two
+sign-off runs (tx 86, range 29, stress 28, core 20, startup 14, the others
+under 8 each, the per-bench shares estimated from the run folders'
+times). After that run the core bench's window moved from 150 to 100 ns,
+the startup run was cut from 150 to 120 ns and the bias bench's slow part
+moved to a 0.5 ns step, which is estimated to save about 12 CPU minutes
+(not yet measured by a whole run).

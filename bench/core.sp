@@ -68,9 +68,9 @@ Cwgn     vgn   0 10f
 Rwpa     vpa   vpact 0.1
 
 * ---------------------------------------------------------------- antenna
-* 50 ohm and its thermal noise, as on the macro's own benches
+* 50 ohm and the start kicks of the macro's own benches
 Rant     rfout  0 50
-Inoise   0 rfout dc 0 trrandom(2 50p 0 1.82u 0)
+.include $ROOT/bench/start_kick.spice
 
 .control
 set num_threads=1

@@ -40,12 +40,9 @@ Xdut vpa vdd 0 rfout en coarse3 coarse2 coarse1 coarse0
 + refclk rst_n test win1 win0 sck test_done test_pass test_sdo haudo
 
 * ---------------------------------------------------------------- loads
-* antenna, and its thermal noise to start the oscillation: 4kT/R of 50 ohm
-* is 18.2 pA/rtHz at 27 C, the density .noise reports for the load, which
-* held for 50 ps samples (10 GHz of bandwidth) is 1.82 uA rms. Shorter
-* samples only add time points.
+* antenna; the deck adds what starts the oscillation (start_noise.spice or
+* start_kick.spice)
 Rant     rfout  0 50
-Inoise   0 rfout dc 0 trrandom(2 50p 0 1.82u 0)
 * DIVOUT into a kit flip-flop clock pin, plus routing; the flip-flop has
 * its own supply so that its current is not counted as the macro's
 Vload    vload  0 {vdd}

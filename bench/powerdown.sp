@@ -7,6 +7,7 @@ HAUDO powerdown, supply current with EN low
 .include $ROOT/spice/haudo_rf.spice
 .include $ROOT/spice/haudo.spice
 .include $ROOT/bench/pins.spice
+.include $ROOT/bench/start_kick.spice
 .include $ROOT/bench/codes_dc.spice
 
 .param coarse_code = 8

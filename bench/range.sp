@@ -17,6 +17,7 @@ HAUDO range, the four extreme bank codes in one run
 .include $ROOT/spice/haudo_rf.spice
 .include $ROOT/spice/haudo.spice
 .include $ROOT/bench/pins.spice
+.include $ROOT/bench/start_kick.spice
 
 * ---------------------------------------------------------------- code pins
 Vcoarse3 coarse3_s 0 pwl(0 {vdd} 207n {vdd} 207.05n 0)

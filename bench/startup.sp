@@ -9,6 +9,7 @@ HAUDO startup, enable to 90% amplitude at code (0,0)
 .include $ROOT/spice/haudo_rf.spice
 .include $ROOT/spice/haudo.spice
 .include $ROOT/bench/pins.spice
+.include $ROOT/bench/start_noise.spice
 .include $ROOT/bench/codes_dc.spice
 
 .param coarse_code = 0

@@ -10,6 +10,7 @@ HAUDO stress, largest terminal voltage of the pair and bank switches
 .include $ROOT/spice/haudo_rf.spice
 .include $ROOT/spice/haudo.spice
 .include $ROOT/bench/pins.spice
+.include $ROOT/bench/start_kick.spice
 
 * ---------------------------------------------------------------- code pins
 Vcoarse3 coarse3_s 0 pwl(0 0 95n 0 95.05n {vdd})

@@ -9,6 +9,7 @@ HAUDO tx, one run of the whole macro at one bank code
 .include CELLS
 .include TOP
 .include ROOT/bench/pins.spice
+.include ROOT/bench/start_kick.spice
 .include ROOT/bench/codes_dc.spice
 
 .param coarse_code = COARSE

@@ -280,8 +280,11 @@ Every transistor bench instantiates the whole macro with haudo_ctrl running
 as RTL in ngspice's d_cosim, feeds VPA and VDD through 1 nH and 0.2 ohm,
 drives every logic pin through 1 kohm with 50 ps edges, clocks REFCLK at
 32 MHz, loads RFOUT with 50 ohm and DIVOUT with a kit flip-flop clock pin and
-20 fF. The oscillation starts from the antenna resistor's thermal noise
-(4kT/R, 18.2 pA/rtHz at 27 C, held for 50 ps samples).
+20 fF. In the startup bench the oscillation starts from the antenna
+resistor's thermal noise (4kT/R, 18.2 pA/rtHz at 27 C, held for 50 ps
+samples). The benches that measure the settled oscillation (tx, range,
+stress, core) start it with seven 1.5 fC charge kicks into RFOUT, 10 ns
+apart from 2.1 ns, which spares the noise source's time points.
 
 .. list-table::
    :header-rows: 1

@@ -228,6 +228,19 @@ and fix.
        the bias bench runs the VPA step alone at 20 ps and the rest at
        0.5 ns (ring-back 4.98%, VGB 66.70 against 66.75 ns at tt), and
        bias_start runs at 0.2 ns (same figures to 0.01 ns).
+   * - The clean-clone run of 1309c5f, with those cuts, took 222 CPU
+       minutes; tx alone took 118 against 86 for the same 20 runs in the
+       run before.
+     - The CPU time of the same runs moves by a third from one clean-clone
+       run to the next on this machine, and the antenna's thermal-noise
+       source put a breakpoint every 50 ps into every whole-macro run
+       (33092 time points in a 127 ns tx run).
+     - The benches that measure the settled oscillation (tx, range,
+       stress, powerdown, core) start it with seven 1.5 fC kicks instead
+       (25593 time points); the startup bench keeps the noise. tt at
+       (6,28): +5.398 against +5.397 dBm, 11.340 against 11.339 mW; range
+       at ss_cold 2.5387 against 2.5389 GHz; stress at ff_hot 1.8974 V
+       either way (signoff sim runs, core extracted).
    * - tt mismatch sample 5 was void in a window from 80 ns, its amplitude
        moving 2.6% (tx, tt, core extracted).
      - VGB settles about 66 ns after EN at tt (bias bench), and the

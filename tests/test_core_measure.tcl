@@ -31,7 +31,7 @@ check core_still_growing {grow 60n}      {amplitude_drift_pct 7.62 0.3} {f_high_
 # the upper tank mode and a carrier below the band are not the top edge
 check core_upper_mode  {f_osc 6.1e9}     {} {f_high_ghz}
 check core_below_mode  {f_osc 1.9e9}     {} {f_high_ghz}
-# antenna noise alone
+# the start kicks alone
 check core_no_carrier  {amp 0}           {} {f_high_ghz}
 
 finish

@@ -118,15 +118,16 @@ machine's image carries. .ci/run installs the Debian packages it uses.
 ## Simulation speed
 
 One run of the whole macro (about 220 MOSFETs and the extracted core, the
-logic in d_cosim, 5 ps largest step, KLU) takes about 1.9 s of CPU per
-simulated ns when eight runs share the eight cores. A tx point is one or
-more starts from EN of 127 ns (177 ns at the slow process, or when a run
-is still settling at 80 ns). `make test` prints the wall and CPU time of
-each configuration and each bench. The clean-clone `.ci/run` of revision
-240cd89 took 33.9 minutes on 8 cores and 197 CPU minutes for the two
-sign-off runs (tx 86, range 29, stress 28, core 20, startup 14, the others
-under 8 each, the per-bench shares estimated from the run folders'
-times). After that run the core bench's window moved from 150 to 100 ns,
-the startup run was cut from 150 to 120 ns and the bias bench's slow part
-moved to a 0.5 ns step, which is estimated to save about 12 CPU minutes
-(not yet measured by a whole run).
+logic in d_cosim, 5 ps largest step, KLU) takes about 1.9 to 2.6 s of CPU
+per simulated ns when eight runs share the eight cores; the CPU time of
+the same runs moved by a third between clean-clone runs on this machine.
+A tx point is one or more starts from EN of 127 ns (177 ns at the slow
+process, or when a run is still settling at 80 ns). `make test` prints
+the wall and CPU time of each configuration and each bench. The
+clean-clone `.ci/run` of revision 240cd89 took 33.9 minutes on 8 cores and
+197 CPU minutes for the two sign-off runs, that of 1309c5f 35.5 minutes
+and 222 CPU minutes (tx 118, range 36, stress 26, startup 14, core 13,
+the others under 8 each; the per-bench shares are estimated from the run
+folders' times). Since then the benches that measure the settled
+oscillation start it with charge kicks instead of the antenna's thermal
+noise, which cuts a run's time points by 23%.

@@ -114,7 +114,7 @@ The figures below come from the extracted netlist of the drawn core with
 every other block simulated from its schematic and estimated wire loads.
 All come from the whole sign-off runs (`signoff run signoff/haudo.toml`
 and `signoff/haudo_core.toml`) that `.ci/run` made in a clean clone of
-revision 240cd89, which ended with 83 tests passed and none failed. Each
+revision 1848bd6, which ended with 83 tests passed and none failed. Each
 is the worst over the corners and points that were run.
 
 .. list-table::
@@ -152,32 +152,32 @@ is the worst over the corners and points that were run.
      - tx
    * - Carrier cycles per DIVOUT cycle
      - 31.9 to 32.1
-     - 32.000 to 32.002
+     - 31.999 to 32.002
      - every point
      - tx
    * - HD2, fixed-seed mismatch samples
      - at most -30 dBc
-     - -63.9 dBc
+     - -63.8 dBc
      - tt, sample 3
      - tx, samples 1 to 8
    * - Highest frequency of the four extreme codes
      - at least 2.485 GHz
-     - 2.5389 GHz
+     - 2.5387 GHz
      - ss_cold
      - range
    * - Lowest frequency of the four extreme codes
      - at most 2.400 GHz
-     - 2.3095 GHz
+     - 2.3094 GHz
      - ff_hot
      - range
    * - Carrier to DIVOUT ratio at the extreme codes
      - 31.9 to 32.1
-     - 31.999 to 32.002
+     - 31.999 to 32.001
      - ss_cold
      - range
    * - Top of the band, drawn core alone
      - at least 2.485 GHz
-     - 2.5398 GHz
+     - 2.5396 GHz
      - ss_cold
      - core, own configuration
    * - EN to 90% of final amplitude, code (0,0)
@@ -227,7 +227,7 @@ is the worst over the corners and points that were run.
      - bias_start
    * - VPA ring-back after a 12 mA step
      - at most 10%
-     - 6.4%
+     - 6.3%
      - ss_cold
      - bias
    * - Loop gain at an unwanted zero-phase frequency
@@ -256,7 +256,7 @@ is the worst over the corners and points that were run.
      -
      - selftest, flow (pending)
 
-At the typical corner the macro settles on code (6,28) for 2.4400 GHz with
+At the typical corner the macro settles on code (6,28) for 2.4398 GHz with
 +5.40 dBm out, 32.5% drain efficiency and 11.34 mW from both supplies, and
 a drain amplitude of 0.50 V (tx, the same sign-off run). The VPA centre tap
 ripples by 16.5 mV peak to peak there. The eight tt mismatch samples draw

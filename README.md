@@ -37,7 +37,7 @@ below comes from its extracted netlist, with every other block simulated
 from its schematic and estimated wire loads ("core extracted, other blocks
 schematic"). All figures come from the whole sign-off run
 `signoff run signoff/haudo.toml` (and `signoff/haudo_core.toml`) that
-`.ci/run` made in a clean clone of revision 240cd89, which ended with
+`.ci/run` made in a clean clone of revision 1848bd6, which ended with
 83 tests passed and none failed. Each is the worst over the points that
 were run.
 
@@ -47,11 +47,11 @@ were run.
 | Output power at 27 C | at least 0 dBm | +5.40 dBm | tt | tx |
 | Drain efficiency, VPA 0.7 V | at least 15% | 25.1% | ss_cold, 85 C | tx |
 | Total supply power, VPA 0.7 V | at most 12 mW | 11.34 mW | tt | tx |
-| Carrier cycles per DIVOUT cycle | 31.9 to 32.1 | 32.000 to 32.002 | every point | tx |
-| HD2 at the output, mismatch samples | at most -30 dBc | -63.9 dBc | tt, sample 3 | tx, samples 1 to 8 |
-| Highest frequency of the four extreme codes | at least 2.485 GHz | 2.5389 GHz | ss_cold | range |
-| Lowest frequency of the four extreme codes | at most 2.400 GHz | 2.3095 GHz | ff_hot | range |
-| Top of the band on the drawn core | at least 2.485 GHz | 2.5398 GHz | ss_cold | core, own configuration |
+| Carrier cycles per DIVOUT cycle | 31.9 to 32.1 | 31.999 to 32.002 | every point | tx |
+| HD2 at the output, mismatch samples | at most -30 dBc | -63.8 dBc | tt, sample 3 | tx, samples 1 to 8 |
+| Highest frequency of the four extreme codes | at least 2.485 GHz | 2.5387 GHz | ss_cold | range |
+| Lowest frequency of the four extreme codes | at most 2.400 GHz | 2.3094 GHz | ff_hot | range |
+| Top of the band on the drawn core | at least 2.485 GHz | 2.5396 GHz | ss_cold | core, own configuration |
 | EN to 90% of final amplitude | at most 200 ns | 44.7 ns | ss_cold | startup |
 | Frequency after start-up | 2.0 to 3.0 GHz | 2.540 to 2.789 GHz | every corner | startup |
 | Buffer loop phase margin, bias settling | at least 45 deg, at most 200 ns | 79.7 deg, 14.8 ns | ss_cold | buffer |
@@ -66,13 +66,13 @@ The project's own rows come from the same run. The largest device voltage
 over the pair and the 78 bank switches at VPA 0.8 V is 1.897 V at ff_hot
 against 1.98 V (stress). The bias trim spans 0.59 to 1.65 times its code-4
 current with no reversal, VGB settles in 62 to 67 ns against 100 ns, and
-VPA rings back 6.4% at most (bias). From three forced states (a 20 ns
+VPA rings back 6.3% at most (bias). From three forced states (a 20 ns
 supply ramp with EN high, mirror gate and VGB held at VDD/2, and held
 overdriven) VGB settles within 75 ns against 200 ns (bias_start). The
 tank has no unwanted zero-phase frequency up to 10 GHz at any corner
 (tank), and the carrier to DIVOUT ratio at the four extreme codes lies
-within 31.999 to 32.002 (range). At tt the macro settles on code (6,28)
-for 2.4400 GHz with +5.40 dBm, 32.5% drain efficiency and 11.34 mW; the
+within 31.999 to 32.001 (range). At tt the macro settles on code (6,28)
+for 2.4398 GHz with +5.40 dBm, 32.5% drain efficiency and 11.34 mW; the
 eight tt mismatch samples read 9.51 to 11.64 mW.
 
 The drawn core measures 99.4 um by 107.2 um (10654 um2) and its extraction
@@ -126,8 +126,9 @@ process, or when a run is still settling at 80 ns). `make test` prints
 the wall and CPU time of each configuration and each bench. The
 clean-clone `.ci/run` of revision 240cd89 took 33.9 minutes on 8 cores and
 197 CPU minutes for the two sign-off runs, that of 1309c5f 35.5 minutes
-and 222 CPU minutes (tx 118, range 36, stress 26, startup 14, core 13,
-the others under 8 each; the per-bench shares are estimated from the run
-folders' times). Since then the benches that measure the settled
-oscillation start it with charge kicks instead of the antenna's thermal
-noise, which cuts a run's time points by 23%.
+and 222 CPU minutes. Then the benches that measure the settled
+oscillation began to start it with charge kicks instead of the antenna's
+thermal noise, which cuts a run's time points by 23%: the run of 1848bd6
+took 27.3 minutes and 174 CPU minutes (tx 91, range 27, stress 21,
+startup 13, core 10, pnoise 6, the others under 2 each; the per-bench
+shares are estimated from the run folders' times).

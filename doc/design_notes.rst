@@ -355,5 +355,11 @@ extracted, 76 CPU minutes). The top of the band spread from 2.6542 to
 2.6649 GHz (sigma 4.0 MHz, nominal 2.6611 GHz) and the bottom from 2.1749
 to 2.1806 GHz (sigma 2.1 MHz), against margins of 176 and 220 MHz, and
 every division ratio was 32.000. The spread takes far less than a quarter
-of either margin, so no mismatch row was added. The startup bench was not
-run with mismatch samples.
+of either margin, so no mismatch row was added.
+
+The startup bench ran the same way (``signoff sim signoff/haudo.toml
+startup --corner tt --samples 8``, revision 970d999, core extracted,
+thermal-noise start). t90 spread from 22.7 to 24.2 ns (sigma 0.46 ns,
+nominal 23.2 ns) against a margin of 177 ns, and the frequency after
+start-up from 2.6578 to 2.6750 GHz, inside the 2.0 to 3.0 GHz window, so
+no mismatch row was added here either.

@@ -6,7 +6,7 @@
 * the gate bias has come up at every corner; the carrier then grows as
 * from noise. 1.5 fC lifts RFOUT by about 0.5 mV against 2.8 pF, some 60 dB
 * under the carrier. The antenna's thermal noise (start_noise.spice) adds
-* a breakpoint every 50 ps and about a third more time points to a run;
+* a breakpoint every 50 ps and about 30% more time points to a run;
 * at (6,28) and tt the tx figures agree with it within 0.01 dB and
 * 0.05% of power and frequency.
 Ikick    0 rfout pwl(0 0 2.1n 0 2.11n 50u 2.14n 50u 2.15n 0 12.1n 0 12.11n

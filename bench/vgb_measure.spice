@@ -3,10 +3,10 @@
 * ============================================================================
 * Goes inside the including deck's .control block after a transient with
 * v(en) and v(vgb), once vgb_until (s) is set to the end of the hold after
-* EN rises and the variable vgb_label to the figure's name. VGB has settled when it stays within 1% of its final value, the
-* mean of the last 40 ns. That mean must agree within 1 mV with the 40 ns
-* before it, and VGB must stay in the band through both, or nothing is
-* printed.
+* EN rises and the variable vgb_label to the figure's name. VGB has settled
+* when it stays within 1% of its final value, the mean of the last 40 ns.
+* That mean must agree within 1 mV with the 40 ns before it, and VGB must
+* stay in the band through both, or nothing is printed.
 
 * final value and the 40 ns before it
 let vgb_from = vgb_until - 80n

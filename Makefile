@@ -35,7 +35,7 @@ tank: core-gds
 	signoff sim $(SIGNOFF_CONFIG) tank --corner $(signoff_corner)
 
 # ---------------------------------------------------------------- tests
-test: rtl core-gds
+test: rtl core-gds pnr
 	tclsh tests/run.tcl
 
 # ---------------------------------------------------------------- drawn core
@@ -51,14 +51,59 @@ core-gds:
 core: core-gds
 	signoff run signoff/haudo_core.toml --only drc,lvs,pex
 
-# ---------------------------------------------------------------- not built yet
-selftest pnr range-sweep:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+# ---------------------------------------------------------------- production test
+selftest: rtl pnr
+	signoff sim $(SIGNOFF_CONFIG) selftest --corner tt
+
+# ---------------------------------------------------------------- logic flow
+# The stock flow runs afresh whenever its inputs change, with every result
+# under build/pnr/orfs, then the routed netlist is copied out and written
+# as SPICE of the kit's cells.
+FLOW_HOME  ?= /opt/orfs/flow
+PNR_WORK   := $(CURDIR)/build/pnr/orfs
+PNR_RESULT := $(PNR_WORK)/results/sky130hd/haudo_ctrl/base
+PNR_REPORT := $(PNR_WORK)/reports/sky130hd/haudo_ctrl/base
+PNR_LOG    := $(PNR_WORK)/logs/sky130hd/haudo_ctrl/base
+PNR_INPUTS := rtl/haudo_ctrl.sv flow/config.mk flow/haudo_ctrl.sdc \
+              flow/post_cts.tcl flow/final.tcl
+
+pnr: build/pnr/haudo_ctrl_final.v build/pnr/haudo_ctrl.spice
+
+build/pnr/haudo_ctrl_final.v: $(PNR_INPUTS)
+	rm -rf $(PNR_WORK) $@ build/pnr/haudo_ctrl_* build/pnr/haudo_ctrl.spice
+	mkdir -p $(PNR_WORK)
+	TERM=$${TERM:-xterm} TMPDIR=/tmp /usr/bin/time -f "wall_seconds %e cpu_seconds %U %S" \
+	  -o build/pnr/flow_time.txt \
+	  $(MAKE) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+	  DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(PNR_WORK) NUM_CORES=2 finish \
+	  > build/pnr/flow.log 2>&1 || { tail -30 build/pnr/flow.log >&2; exit 1; }
+	cp $(PNR_REPORT)/haudo_ctrl_slack.rpt build/pnr/haudo_ctrl_slack.rpt
+	cp $(PNR_LOG)/5_2_route.json build/pnr/haudo_ctrl_route.json
+	cp $(PNR_RESULT)/6_final_power.v build/pnr/haudo_ctrl_final_power.v
+	cp $(PNR_RESULT)/6_final.v $@
+
+build/pnr/haudo_ctrl.spice: build/pnr/haudo_ctrl_final.v flow/spice_netlist.tcl
+	HAUDO_NETLIST=build/pnr/haudo_ctrl_final_power.v HAUDO_SPICE=$@.part \
+	  yosys -q -c flow/spice_netlist.tcl
+	mv $@.part $@
+
+# ---------------------------------------------------------------- every code
+# The model bench at tt, ss_cold and ff_hot, the model at every code and a
+# subset of codes on transistors at tt, RANGE_JOBS transient runs at once.
+# The drawn core is not redrawn here (make core-gds).
+RANGE_JOBS ?= 8
+
+range-sweep: rtl
+	tclsh bench/range_sweep.tcl -j $(RANGE_JOBS)
 
 clean:
 	rm -rf build
 
 # ---------------------------------------------------------------- datasheet plots
-plots: rtl
+# make_plots.tcl runs the schematic at tt, vpa_sweep.tcl the tx bench at
+# three corners and three VPA values (about 90 CPU minutes), range_plot.tcl
+# reads doc/range_sweep.csv (make range-sweep)
+plots: rtl core-gds
 	tclsh doc/plots/make_plots.tcl
+	tclsh doc/plots/vpa_sweep.tcl
+	tclsh doc/plots/range_plot.tcl

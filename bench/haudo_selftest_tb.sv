@@ -159,7 +159,7 @@ module haudo_selftest_tb;
   // ---------------------------------------------------------------- tester steps
   function automatic bit outputs_idle();
     bit ok;
-    ok = en_rf === EN && coarse === COARSE && trim === TRIM
+    ok = en_rf === EN && coarse === COARSE && trim === (EN ? TRIM : 3'd0)
          && TEST_DONE === 1'b0 && TEST_PASS === 1'b0 && TEST_SDO === 1'b0;
     for (int unit = 0; unit < 63; unit++)
       if (fine_th[unit] !== (FINE > unit)) ok = 0;

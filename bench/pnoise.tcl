@@ -14,7 +14,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench macro_run.tcl]
 
-set figures [run_code 7 40]
+set figures [run_settled 7 40]
 if {![dict exists $figures vd_amp] || ![dict exists $figures f_ghz]} {
     puts "pnoise: the macro did not oscillate at code (7,40), run void"
     exit 0

@@ -36,27 +36,12 @@ if {[dict exists $first_index $cap,$temp]} {
 set index_max  [expr {15*$lsb_units + 63}]
 set runs_max   4
 
-# The window opens at 80 ns, over 35 ns after the slowest start-up of the
-# typical and fast corners (t90 45 ns at ss_cold in the sign-off run), and
-# at 130 ns for the slow process, which starts latest at 85 C. A run that
-# is still settling at 80 ns is repeated from 130 ns, which then holds for
-# the rest of the search. A run costs about 2 s of CPU per simulated ns.
-set late_start 130
-set process [expr {[info exists env(SIGNOFF_PROCESS)] ? $env(SIGNOFF_PROCESS) : "ss"}]
-set window_start [expr {$process in {tt ff} ? 80 : $late_start}]
-
 # one run at a code index
 proc run_index {index} {
-    global lsb_units window_start late_start
+    global lsb_units
     set coarse [expr {max(0, min(15, ($index - 10) / $lsb_units))}]
     set fine [expr {max(0, min(63, $index - $coarse*$lsb_units))}]
-    set figures [run_code $coarse $fine $window_start]
-    if {[dict exists $figures unsettled] && $window_start < $late_start} {
-        puts "tx: still settling at $window_start ns, window moved to $late_start ns"
-        set window_start $late_start
-        set figures [run_code $coarse $fine $window_start]
-    }
-    return $figures
+    return [run_settled $coarse $fine]
 }
 
 # ---------------------------------------------------------------- search

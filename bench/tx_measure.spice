@@ -10,7 +10,7 @@ if $measure_ok eq 1
 
 * ---------------------------------------------------------------- carrier
 let tper = -1
-meas tran tper trig v(rfout) val=0 td=$&meas_start rise=1 targ v(rfout) val=0 td=$&meas_start rise=101
+meas tran tper trig v(rfout) val=0 td=$&meas_start rise=1 targ v(rfout) val=0 td=$&meas_start rise=61
 let t_first = -1
 meas tran t_first when v(rfout)=0 td=$&meas_start rise=1
 
@@ -18,8 +18,8 @@ meas tran t_first when v(rfout)=0 td=$&meas_start rise=1
 * nothing is printed while the oscillation is still growing
 let settled = 0
 if tper > 0
-  let period = tper/100
-  let t_end = t_first + 100*period
+  let period = tper/60
+  let t_end = t_first + 60*period
   let settle_from = t_first
   let settle_to = t_end
   .include settled_measure.spice
@@ -49,14 +49,14 @@ if settled eq 1
   * ---------------------------------------------------------------- division
   let half = 0.5*vdd_dc
   let tdiv = -1
-  meas tran tdiv trig v(divout) val=$&half td=$&meas_start rise=1 targ v(divout) val=$&half td=$&meas_start rise=3
+  meas tran tdiv trig v(divout) val=$&half td=$&meas_start rise=1 targ v(divout) val=$&half td=$&meas_start rise=2
   if tdiv > 0
-    let div_ratio = tdiv/2/period
+    let div_ratio = tdiv/period
     echo "div_ratio = $&div_ratio"
   end
 
   * ---------------------------------------------------------------- output power and HD2
-  * one-bin DFT at f and 2f over exactly 100 carrier periods; the output
+  * one-bin DFT at f and 2f over exactly 60 carrier periods; the output
   * power is the fundamental's alone, so harmonics do not count
   * linearize makes a new plot, so the window and the supply power travel
   * as variables

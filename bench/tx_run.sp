@@ -3,7 +3,7 @@ HAUDO tx, one run of the whole macro at one bank code
 * tx_run.sp  Whole macro at one bank code, start from EN
 * ============================================================================
 * bench/tx.tcl fills in the file names, the code and the measuring window
-* (WSTART to WSTOP, 47 ns) for every run of its search. d_cosim cannot
+* (WSTART to WSTOP, 30 ns) for every run of its search. d_cosim cannot
 * restart within one ngspice process, so each code is a process of its own.
 .include MODELS
 .include CELLS

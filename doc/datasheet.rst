@@ -28,51 +28,85 @@ decoupling are still schematics with estimated wire loads.
 2. Pins
 =======
 
-The macro's pins are listed below. Every logic pin is in the VDD domain.
+The macro's pins are listed below. Every logic pin is in the VDD domain,
+and no pin may be driven outside its allowed range in any mode.
 
 .. list-table::
    :header-rows: 1
+   :widths: 18 10 22 50
 
    * - Pin
      - Direction
+     - Allowed voltage
      - Description
    * - VPA
      - supply
-     - DCO-PA supply, 0.6 to 0.8 V, at the centre tap of L1
+     - 0.6 to 0.8 V
+     - DCO-PA supply at the centre tap of L1
    * - VDD
      - supply
-     - 1.8 V plus or minus 10%, for the bias, buffer, prescaler and logic
+     - 1.62 to 1.98 V
+     - bias, buffer, prescaler and logic
    * - VSS
      - supply
+     - 0 V
      - ground
    * - RFOUT
      - output
-     - hot end of L2, to the 50 ohm antenna
+     - antenna only
+     - hot end of L2, for a 50 ohm antenna; DC ground through L2
    * - EN
      - input
+     - VSS to VDD
      - 1 transmits, 0 powers down
    * - COARSE[3:0]
      - input
+     - VSS to VDD
      - coarse bank code, binary
    * - FINE[5:0]
      - input
+     - VSS to VDD
      - fine bank code, binary, decoded to 63 unary units
    * - TRIM[2:0]
      - input
+     - VSS to VDD
      - gate-bias trim, code 4 nominal
    * - DIVOUT
      - output
-     - carrier divided by 32
-   * - REFCLK, RST_N
+     - VSS to VDD
+     - carrier divided by 32, to the ADPLL and the test counter
+   * - REFCLK
      - input
-     - 32 MHz reference and reset of the test logic
-   * - TEST, WIN[1:0], TEST_SCK
+     - VSS to VDD
+     - 32 MHz reference, clocks the test logic
+   * - RST_N
      - input
-     - production test start, window select, shift clock (test mode not yet
-       built)
-   * - TEST_DONE, TEST_PASS, TEST_SDO
+     - VSS to VDD
+     - asynchronous reset of the test logic, active low
+   * - TEST
+     - input
+     - VSS to VDD
+     - a rising edge starts the production test, low ends it
+   * - WIN[1:0]
+     - input
+     - VSS to VDD
+     - counting window, 2^(4+2 WIN) REFCLK cycles; only 3 can pass
+   * - TEST_SCK
+     - input
+     - VSS to VDD
+     - shift clock of the counts, 10 MHz at most
+   * - TEST_DONE
      - output
-     - test outputs, held low after reset until the test mode is built
+     - VSS to VDD
+     - the test has finished and TEST_PASS is valid
+   * - TEST_PASS
+     - output
+     - VSS to VDD
+     - the four extreme codes cover the band
+   * - TEST_SDO
+     - output
+     - VSS to VDD
+     - the four counts, serial
 
 3. Operating conditions
 =======================
@@ -273,8 +307,69 @@ rises, before the oscillation starts, as the buffer's bias comes up. The
 ADPLL must ignore DIVOUT for 200 ns after EN rises, the start-up limit.
 
 
-5. Test procedures
+5. Production test
 ==================
+
+The test mode checks on a tester that the bank covers the band. It counts
+DIVOUT at the four extreme bank codes against REFCLK and judges the counts
+on the macro, so a tester needs only logic pins. The logic runs whatever
+EN is, because it holds the oscillator on from the start of the test until
+the fourth window closes.
+
+The procedure is as follows.
+
+1. Supply VPA and VDD, clock REFCLK at 32 MHz and hold TEST_SCK low.
+   Assert RST_N low at least once after power-up.
+2. Set WIN to 3 and raise TEST. WIN is taken when the test starts, and
+   only WIN 3 can pass.
+3. The logic applies the codes (0,0), (0,63), (15,0) and (15,63) in turn.
+   At each it waits 8 REFCLK cycles (250 ns, which covers the start-up
+   from EN) and then counts DIVOUT cycles over 2^(4+2 WIN) REFCLK cycles.
+   At WIN 3 the window is 1024 cycles and one count is 1 MHz of carrier.
+4. TEST_DONE rises when the fourth count is judged, about 130 us after
+   TEST at WIN 3 (4 x 1036 REFCLK cycles). TEST_PASS is valid from then
+   on.
+5. Read the counts on TEST_SDO with 48 cycles of TEST_SCK, at 10 MHz at
+   most. Sample on the rising edge. The bit moves on the falling edge, and
+   the first bit is there as soon as TEST_DONE rises. The counts come in
+   the order (0,0), (0,63), (15,0), (15,63), 12 bits each, MSB first.
+   TEST_SDO stays low after the 48th bit.
+6. Drop TEST. TEST_DONE, TEST_PASS and TEST_SDO go low, and the bank code
+   and EN pins take over again. Raising TEST again starts a new test.
+
+The pass rule is listed below. Counts can be one off, so the limits keep
+one count inside the band edges of 2.400 and 2.485 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Rule
+   * - Window
+     - WIN = 3
+   * - Every count
+     - valid, and 2000 to 3000 (the lower tank mode)
+   * - Count at (0,0)
+     - at least 2486
+   * - Count at (15,63)
+     - at most 2399
+
+A window whose DIVOUT never arrives or stops ends after a time-out of 16
+REFCLK cycles. Its count reads 4095 and TEST_PASS stays low, so a dead
+oscillator can neither hang the test nor pass it. The longest test, with
+every time-out taken, lasts 4 x (2^(4+2 WIN) + 44) REFCLK cycles.
+Dropping TEST during the test aborts it within 3 REFCLK cycles. RST_N
+resets the logic at once, and a test starts again if TEST is still high
+when RST_N is released.
+
+Inside, the counter runs on DIVOUT. The window gate crosses from REFCLK
+through two flip-flops, and the count is copied on the REFCLK side only
+after the returned gate has fallen, when the count no longer moves. RST_N
+is released through two flip-flops in each clock domain. The self-checking
+bench that covers this procedure is described in section 6.
+
+6. Verification benches
+=======================
 
 Every transistor bench instantiates the whole macro with haudo_ctrl running
 as RTL in ngspice's d_cosim, feeds VPA and VDD through 1 nH and 0.2 ohm,
@@ -355,7 +450,7 @@ apart from 2.1 ns, which spares the noise source's time points.
        and the drain amplitude from a transient. ngspice has no periodic
        noise analysis, so this is an estimate.
 
-6. Drawn core
+7. Drawn core
 =============
 
 haudo_core measures 99.4 um by 107.2 um (10654 um2) and its extraction
@@ -370,7 +465,7 @@ centre in each direction. The vdp and vdn buses are mirrored in x but lie
 
 .. image:: plots/haudo_core_layout.png
 
-7. Status
+8. Status
 =========
 
 The whole macro runs at every corner with its logic and the core extracted.

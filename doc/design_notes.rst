@@ -267,6 +267,72 @@ and fix.
    * - 15.9 fF between the vdp and vdn buses.
      - Buses 1.6 um apart with metal4 under metal5.
      - Buses 5 um apart without metal4 strips (8.6 fF).
+   * - The planted fine unit of twice the size was not caught (model
+       bench, tt).
+     - The fine step is 0.57 to 1.0 MHz over the corners, so a doubled
+       unit steps about 1.9 MHz, under the 3 MHz limit.
+     - The planted unit is drawn with MIMs of 4 um by 4 um (6.68 fF against
+       1.45 fF); fine_step_max then reads 4.27 MHz at tt.
+   * - A dead oscillator threshold of 0.1 V in the model was too low at
+       ss_cold.
+     - The buffer and prescaler alone divided at 0.1 V of gate swing at tt,
+       but failed at 0.15 V and worked at 0.2 V at ss_cold (buffer circuit
+       at 2.44 GHz, schematic).
+     - The model counts a code as dead below 0.2 V at the gates at every
+       corner.
+   * - Frequencies printed by the model bench's transient had six digits.
+     - ngspice's echo rounds to six digits.
+     - Frequencies go out through print with numdgt at 10.
+   * - Icarus rejected the model's parameter table and network arrays.
+     - Icarus 13 has no unpacked structs, associative arrays, array
+       arguments to functions or unpacked-array localparams.
+     - The network is passed as scalars and the parameter reader uses a
+       table of slots.
+   * - The model bench's transient ran 214 ns at tt.
+     - Windows of 24 cycles in 14 ns.
+     - Windows of 20 cycles in 11 ns, 199 ns at tt, with every frequency
+       within 0.001%.
+   * - A test-mode logic without its window time-out passed every selftest
+       case.
+     - A DIVOUT that is dead from the start of a window is caught by the
+       started flag before the time-out matters.
+     - Scenarios that stop DIVOUT in the middle of a window, once restored
+       and once for good.
+   * - TEST_SDO indexed past the serial word after the 48th bit.
+     - The index ran to 48 on a 48-bit word.
+     - The word is padded with zeros to 64 bits.
+   * - The selftest bench read the last TEST_SDO bit in the time step of
+       the last falling edge.
+     - A race between the bench's sample and the shift.
+     - The bench samples 1 ns after the edge.
+   * - A tx window of 27 ns lost the division ratio.
+     - Two DIVOUT periods (26.2 ns) after the first DIVOUT edge do not fit
+       in 27 ns.
+     - The ratio is taken over one DIVOUT period in a 30 ns window.
+   * - The routed logic left trim[2:0] undriven, three unknown outputs in
+       the gate-level reset test.
+     - trim was a bare feed-through of TRIM. Placement removed its buffers,
+       and the netlist writer emits nothing for a port-to-port net.
+     - trim is TRIM gated by en_rf, which also holds the trim lines low in
+       power-down.
+   * - With REFCLK running in power-down, the idle logic would draw about
+       120 uA at tt (OpenSTA power estimate on the routed netlist).
+     - Every REFCLK flip-flop and the clock tree toggled while no test ran.
+     - REFCLK reaches the test logic through the kit's clock gate
+       (dlclkp), enabled only while TEST, its synchroniser or the
+       sequencer is active.
+   * - ABC aimed the logic at 31 ps.
+     - The installed flow takes the SDC's first period, in ns, as ps.
+     - ABC_CLOCK_PERIOD_IN_PS set to 10000, the DIVOUT period.
+   * - Yosys's rename was shadowed in the netlist script.
+     - Under yosys -import, Tcl's own rename wins.
+     - The script calls yosys rename.
+   * - The SPICE netlist of the logic came out flat, and its coarse and
+       COARSE nets merged.
+     - write_spice writes its top module flat, and SPICE names are
+       case-blind.
+     - The top mark is removed before writing, and the outputs take the
+       prefix q_.
 
 4. Crossed corners
 ==================

@@ -31,13 +31,15 @@ pending is listed in signoff/pending until it exists.
      - Every frequency is solved on the phase of Z31 with the pair and gate
        loads. The solved member is in the design notes, section 2.
      - range at every corner (band_low, band_high); tank bench (loop
-       frequency at the extreme codes); model_agreement (pending)
+       frequency at the extreme codes); model_agreement (model bench, the
+       network solved on Z31)
    * - R2
      - A fine unit of one 2 um x 2 um MIM a side steps about 4 fF
        differential, near 5 MHz at the top codes.
      - high
      - Two minimum MIMs in series on each side, about 2 fF differential.
-     - fine_step_min, fine_step_max, fine_monotonic (model bench, pending)
+     - fine_step_min, fine_step_max, fine_monotonic (model bench at every
+       corner); the planted fault fine_unit_double
    * - R3
      - 0.5 V a drain into 66 ohm needs more tank power than the DC budget
        gives.
@@ -88,7 +90,10 @@ pending is listed in signoff/pending until it exists.
      - medium
      - REFCLK-side timeout, counts bounded to 2000 to 3000, PASS only at
        WIN 3, TEST_SCK constrained.
-     - selftest cases (pending, the test mode is not built yet)
+     - selftest cases (each WIN, DIVOUT dead at one code and at all codes,
+       DIVOUT stopped in a window, TEST dropped and RST_N in a window,
+       counts at 2399, 2400, 2485 and 2486); the planted fault
+       test_pass_off_by_one; the flow constrains TEST_SCK
    * - R10
      - The prescaler's first stage sized at the wrong temperature end
        misses 2.54 GHz at ss, 1.62 V and -40 C.

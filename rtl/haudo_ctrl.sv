@@ -61,11 +61,41 @@ module haudo_ctrl (
   assign en_rf     = EN | test_active;
   assign coarse    = test_active ? test_coarse : COARSE;
   assign fine_code = test_active ? test_fine : FINE;
-  assign trim      = TRIM;
+  // Gated by the enable, so that no output is a bare feed-through of an
+  // input pin, which the logic flow's netlist writer leaves undriven
+  assign trim      = TRIM & {3{en_rf}};
 
   for (genvar unit = 0; unit < 63; unit++) begin : g_fine
     assign fine_th[unit] = (fine_code > 6'(unit));
   end
+
+  // ---------------------------------------------------------------- REFCLK gate
+  // The chip's reference may run while the macro is powered down, and the
+  // test logic would then draw about 120 uA. REFCLK is gated off whenever
+  // no test runs and the TEST synchroniser has settled. The enable takes
+  // TEST straight from its pin: a TEST edge at a REFCLK edge can at worst
+  // shorten that clock pulse, when every flip-flop but the synchroniser's
+  // first stage is loaded with its own value.
+  logic [1:0] test_chain;
+  logic       reference_enable;
+  logic       reference_clock;
+
+  assign reference_enable = TEST | (|test_chain) | (state != IDLE);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 reference_gate (
+    .CLK  (REFCLK),
+    .GATE (reference_enable),
+    .GCLK (reference_clock)
+  );
+`else
+  logic reference_enable_latched;
+
+  always_latch
+    if (!REFCLK) reference_enable_latched = reference_enable;
+
+  assign reference_clock = REFCLK & reference_enable_latched;
+`endif
 
   // ---------------------------------------------------------------- resets
   // RST_N is asserted asynchronously and released through two flip-flops
@@ -75,7 +105,7 @@ module haudo_ctrl (
   logic       reference_rst_n;
   logic       divout_rst_n;
 
-  always_ff @(posedge REFCLK or negedge RST_N)
+  always_ff @(posedge reference_clock or negedge RST_N)
     if (!RST_N) reference_reset_chain <= 2'b00;
     else        reference_reset_chain <= {reference_reset_chain[0], 1'b1};
 
@@ -107,12 +137,11 @@ module haudo_ctrl (
     end
 
   // ---------------------------------------------------------------- REFCLK side
-  logic [1:0] test_chain;
   logic [1:0] ack_chain;
   logic       test_sync;
   logic       ack_sync;
 
-  always_ff @(posedge REFCLK or negedge reference_rst_n)
+  always_ff @(posedge reference_clock or negedge reference_rst_n)
     if (!reference_rst_n) begin
       test_chain <= 2'b00;
       ack_chain  <= 2'b00;
@@ -147,7 +176,7 @@ module haudo_ctrl (
 
   // sequencer
   // TEST low in any state ends the test at once and clears the verdict.
-  always_ff @(posedge REFCLK or negedge reference_rst_n)
+  always_ff @(posedge reference_clock or negedge reference_rst_n)
     if (!reference_rst_n) begin
       state         <= IDLE;
       test_active   <= 1'b0;

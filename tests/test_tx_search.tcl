@@ -62,8 +62,8 @@ if {[catch {run_case search_unreachable 2.30e9} output]} {
 }
 
 # At the typical process the window opens at 80 ns. An envelope that grows
-# with 25 ns still moves 3.6% over 80 to 127 ns and 0.5% over 130 to
-# 177 ns, so the search must move its window and still print; one that
+# with 25 ns still moves 3.7% over 75 to 110 ns and 0.5% over 125 to
+# 160 ns, so the search must move its window and still print; one that
 # grows with 5 ns keeps the early window. The slow process starts late.
 proc check_windows {name f_top grow process starts moved} {
     if {[catch {run_case $name $f_top $grow $process} output]} {

@@ -87,15 +87,13 @@ Two commands set everything up on a fresh machine of this kind:
 | Command | What it does |
 |---|---|
 | `make sim CORNER=ss TEMP=-40 VPA=0.7` | builds the logic, draws the core and runs the tx bench of the whole macro at one point (CORNER is tt, ss or ff) |
-| `make test` | runs the project's own tests, then `signoff run signoff/haudo.toml` whole, prints signoff/pending, and ends on a line 'N passed, N failed' |
+| `make test` | builds the logic, the core and the logic flow, runs the project's own tests, then `signoff run` whole on each configuration in signoff/, prints signoff/pending, and ends on a line 'N passed, N failed' |
+| `make core` | draws haudo_core in Magic and runs its DRC, LVS and extraction through signoff (`make core-gds` writes build/core/haudo_core.gds alone) |
+| `make selftest` | runs the production test mode against the real-number model in Icarus, and the reset test on the RTL and on the routed netlist |
+| `make pnr` | takes haudo_ctrl through the stock OpenROAD flow (sky130hd, slow and fast corners) into build/pnr |
+| `make range-sweep` | runs the model bench at the three corners, the model at all 1024 codes and a subset of 156 codes on transistors at tt, and writes doc/range_sweep.csv (about 4 CPU hours) |
 | `make tank` | loop gain of the tank with the loop broken, at the extreme codes |
-| `make plots` | remakes the datasheet plots in doc/plots from schematic runs at tt (needs Debian's gnuplot-nox) |
-
-`make core` draws haudo_core in Magic (`make core-gds` alone writes
-build/core/haudo_core.gds) and runs its DRC, LVS and extraction through
-signoff. `make selftest`, `make pnr` and `make range-sweep` stop with a
-message, because the test mode, the logic flow and the sweep are not built
-yet. They are listed in signoff/pending.
+| `make plots` | remakes the datasheet plots in doc/plots (needs Debian's gnuplot-nox) |
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`). Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF
@@ -110,7 +108,10 @@ machine's image carries. .ci/run installs the Debian packages it uses.
 |---|---|
 | spice/ | one hand-written subcircuit per block, haudo_rf (analog blocks) and haudo (the macro with the logic in d_cosim) |
 | rtl/ | haudo_ctrl, synthesisable SystemVerilog |
-| bench/ | ngspice decks and the tx search bench |
+| model/ | haudo_rf_model, the real-number model of the analog blocks, and its network package |
+| flow/ | the OpenROAD flow configuration, constraints and hooks of haudo_ctrl |
+| layout/ | the Magic script that draws haudo_core |
+| bench/ | ngspice decks, the command benches and the Icarus benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the project's own tests, their cases and planted faults |
 | doc/ | datasheet, design notes, design review record, attempts at missed limits |

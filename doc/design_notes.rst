@@ -333,6 +333,13 @@ and fix.
        case-blind.
      - The top mark is removed before writing, and the outputs take the
        prefix q_.
+   * - The power-down bench took over 20 CPU minutes at ff_hot with the
+       routed logic in it, against 1.5 without.
+     - The logic's 772 kit cells take about 2.5 CPU minutes to set up in
+       ngspice (5 GB of memory) and about 0.4 s a time point, and the run
+       had 300 ns at a 0.5 ns step.
+     - 130 ns at a 2 ns step, every node but REFCLK's path being static,
+       with the current averaged over two REFCLK periods.
 
 4. Crossed corners
 ==================

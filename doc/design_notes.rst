@@ -338,8 +338,9 @@ and fix.
      - The logic's 772 kit cells take about 2.5 CPU minutes to set up in
        ngspice (5 GB of memory) and about 0.4 s a time point, and the run
        had 300 ns at a 0.5 ns step.
-     - 130 ns at a 2 ns step, every node but REFCLK's path being static,
-       with the current averaged over two REFCLK periods.
+     - The logic runs on its own beside the analog run, 100 ns at a 2 ns
+       step with the current averaged over two REFCLK periods (powerdown
+       at ff_hot: 0.733 uA analog and 0.427 uA logic, 6 minutes).
 
 4. Crossed corners
 ==================

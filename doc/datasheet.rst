@@ -144,158 +144,44 @@ both ends of the temperature range at every corner.
 4. Performance
 ==============
 
-The figures below come from the extracted netlist of the drawn core with
-every other block simulated from its schematic and estimated wire loads.
-All come from the whole sign-off runs (`signoff run signoff/haudo.toml`
-and `signoff/haudo_core.toml`) that `.ci/run` made in a clean clone of
-revision 1848bd6, which ended with 83 tests passed and none failed. Each
-is the worst over the corners and points that were run.
+The table below lists every row of the specification and of the
+project's own checks with its limit and the least, typical and greatest
+figure over the corners and points that were run, and where the worst one
+lies. Typical is the tt corner at 27 C (tt at -40 and 85 C is counted in
+the least and greatest only). The source says whether a figure comes from
+transistors with the drawn core extracted (every other block from its
+schematic with estimated wire loads), from a block bench, from the model
+or from the logic. All figures come from the whole sign-off run of
+revision CIREV that `.ci/run` made in a clean clone, which ended with
+CITESTS.
 
-.. list-table::
-   :header-rows: 1
+.. include:: datasheet_rows.rst
 
-   * - Parameter
-     - Limit
-     - Figure
-     - Worst at
-     - Run
-   * - Output power into 50 ohm at 2.44 GHz, VPA 0.7 V
-     - at least 0 dBm
-     - +3.85 dBm
-     - ss_cold, 85 C
-     - tx
-   * - Output power at 27 C
-     - at least 0 dBm
-     - +5.40 dBm
-     - tt
-     - tx
-   * - Drain efficiency, VPA 0.7 V
-     - at least 15%
-     - 25.1%
-     - ss_cold, 85 C
-     - tx
-   * - Drain efficiency at 27 C (stretch)
-     - at least 25%
-     - 32.5%
-     - tt
-     - tx
-   * - Total supply power, VPA 0.7 V
-     - at most 12 mW
-     - 11.34 mW
-     - tt
-     - tx
-   * - Carrier cycles per DIVOUT cycle
-     - 31.9 to 32.1
-     - 31.999 to 32.002
-     - every point
-     - tx
-   * - HD2, fixed-seed mismatch samples
-     - at most -30 dBc
-     - -63.8 dBc
-     - tt, sample 3
-     - tx, samples 1 to 8
-   * - Highest frequency of the four extreme codes
-     - at least 2.485 GHz
-     - 2.5387 GHz
-     - ss_cold
-     - range
-   * - Lowest frequency of the four extreme codes
-     - at most 2.400 GHz
-     - 2.3094 GHz
-     - ff_hot
-     - range
-   * - Carrier to DIVOUT ratio at the extreme codes
-     - 31.9 to 32.1
-     - 31.999 to 32.001
-     - ss_cold
-     - range
-   * - Top of the band, drawn core alone
-     - at least 2.485 GHz
-     - 2.5396 GHz
-     - ss_cold
-     - core, own configuration
-   * - EN to 90% of final amplitude, code (0,0)
-     - at most 200 ns
-     - 44.7 ns
-     - ss_cold
-     - startup
-   * - Frequency after start-up, code (0,0)
-     - 2.0 to 3.0 GHz
-     - 2.540 to 2.789 GHz
-     - ss_cold, ff_hot
-     - startup
-   * - Buffer loop phase margin
-     - at least 45 deg
-     - 79.7 deg
-     - ss_cold
-     - buffer
-   * - EN to settled buffer self-bias
-     - at most 200 ns
-     - 14.8 ns
-     - ss_cold
-     - buffer
-   * - Power-down current, both supplies
-     - at most 10 uA
-     - 0.73 uA
-     - ff_hot
-     - powerdown
-   * - Largest device voltage, pair and bank switches, VPA 0.8 V
-     - at most 1.98 V
-     - 1.897 V
-     - ff_hot
-     - stress
-   * - Bias trim, code 0 and 7 over code 4
-     - at most 0.65, at least 1.5
-     - 0.590, 1.616
-     - ss_cold
-     - bias
-   * - VGB settling from EN
-     - at most 100 ns
-     - 66.7 ns
-     - tt
-     - bias
-   * - VGB settling from a forced state
-     - at most 200 ns
-     - 74.8 ns
-     - tt, supply ramp
-     - bias_start
-   * - VPA ring-back after a 12 mA step
-     - at most 10%
-     - 6.3%
-     - ss_cold
-     - bias
-   * - Loop gain at an unwanted zero-phase frequency
-     - at most 0.5
-     - 0 (none up to 10 GHz)
-     - all
-     - tank
-   * - Phase noise at 1 MHz offset (stretch, estimate)
-     - at most -110 dBc/Hz
-     - -119.4 dBc/Hz
-     - tt
-     - pnoise
-   * - Fine step, monotonicity and span
-     - 0.3 to 3 MHz, none, at least 1
-     - not built
-     -
-     - model (pending)
-   * - Model against transistors at mid code
-     - at most 0.2%
-     - not built
-     -
-     - model (pending)
-   * - Test-mode bench, reset test, setup and hold slack, routing
-     - none failed, 0, at least 0, 0
-     - not built
-     -
-     - selftest, flow (pending)
+CINARRATIVE
 
-At the typical corner the macro settles on code (6,28) for 2.4398 GHz with
-+5.40 dBm out, 32.5% drain efficiency and 11.34 mW from both supplies, and
-a drain amplitude of 0.50 V (tx, the same sign-off run). The VPA centre tap
-ripples by 16.5 mV peak to peak there. The eight tt mismatch samples draw
-9.51 to 11.64 mW. The two plots below come from
-doc/plots/make_plots.tcl (schematic, tt) and predate the drawn core.
+4.1 Characteristic curves
+-------------------------
+
+The output power and drain efficiency at 2.44 GHz against VPA come from
+the tx bench at each corner and its own temperature, with the core
+extracted (doc/plots/vpa_sweep.tcl, run on revision aa6f1e3). Since then
+the tx window went from 100 to 60 carrier periods and the logic gained its
+REFCLK gate. At tt and VPA 0.7 V the tx bench read +5.398 dBm and 11.340 mW
+before and +5.401 dBm and 11.346 mW after.
+
+.. image:: plots/vpa_sweep.png
+
+The frequency against the bank code comes from `make range-sweep`: the
+model at every code and corner, with parameters from fresh model-bench
+runs, and the transistors at tt with the core extracted on 156 codes
+(doc/range_sweep.csv, made by bench/range_sweep.tcl, and
+doc/plots/range_plot.tcl).
+
+.. image:: plots/range_sweep.png
+
+The loop gain of the tank with the loop broken and the start-up from EN
+come from doc/plots/make_plots.tcl, schematic runs at tt that predate the
+drawn core.
 
 .. image:: plots/loop_gain.png
 
@@ -305,7 +191,6 @@ A coarse step settles in about 25 ns, because each unit's plates recharge
 through 40 kohm against 120 fF. DIVOUT can give one edge shortly after EN
 rises, before the oscillation starts, as the buffer's bias comes up. The
 ADPLL must ignore DIVOUT for 200 ns after EN rises, the start-up limit.
-
 
 5. Production test
 ==================
@@ -390,14 +275,14 @@ apart from 2.1 ns, which spares the noise source's time points.
    * - tx
      - Searches the bank code for 2.44 GHz with a secant on the code index,
        one full start from EN per code, and stops within 2.5 MHz of the
-       target. The run is void when it ends more than 3 MHz away. Over 100
+       target. The run is void when it ends more than 3 MHz away. Over 60
        carrier periods from 80 ns (130 ns at the slow process, or when a
        run is still settling at 80 ns) it measures the frequency, the output
        power at the fundamental (one-bin DFT of RFOUT into 50 ohm), the
        drain efficiency (that power over the power drawn from VPA), the
-       total power from both supplies, the division ratio (two DIVOUT
-       periods against the carrier period) and HD2 (one-bin DFT at f and
-       2f over exactly 100 periods). Nothing is printed unless the carrier
+       total power from both supplies, the division ratio (one DIVOUT
+       period against the carrier period) and HD2 (one-bin DFT at f and
+       2f over exactly 60 periods). Nothing is printed unless the carrier
        amplitude stays within 2% over the window.
    * - range
      - Starts once at code (15,63) and steps the pins to (15,0), (0,0) and
@@ -414,7 +299,31 @@ apart from 2.1 ns, which spares the noise source's time points.
    * - powerdown
      - EN stays low and the prescaler's formerly dynamic nodes start at
        mid-supply. The current from both supplies is averaged over 200 to
-       300 ns.
+       300 ns. The routed haudo_ctrl netlist runs beside it as a process of
+       its own, its inputs at their power-down levels and REFCLK running at
+       32 MHz, and its VDD current over two REFCLK periods is added.
+   * - model
+     - AC runs at 2.44 GHz give the differential capacitance of the coarse
+       bank (the extracted core, pair biased) at its 16 codes and of the fine
+       bank at its 64 codes. One transient of the whole macro steps through
+       (15,63), (15,0), (0,0), (0,63) and (8,32), each code measured over 20
+       carrier cycles once settled. C_fixed, C_gate and a scale on each
+       bank's table are fitted to the four outer codes by Newton iteration
+       on the network equation. The model then runs in Icarus at all 1024
+       codes for the fine-step figures, is compared with the transistors at
+       (8,32), and carries the production test at the corner.
+   * - selftest
+     - The production test logic against the model in Icarus, on nine
+       written parameter sets (a part in the band, the band short at either
+       end, DIVOUT dead at one code and at all codes, and four sets whose
+       counts land on 2399, 2400, 2485 and 2486). The good part also runs
+       each WIN, a second test, DIVOUT stopped in a window, TEST dropped and
+       RST_N asserted in a window. A reset test runs the RTL and the routed
+       netlist with the kit's cell Verilog and counts unknown outputs.
+   * - flow
+     - Reads the slack report of the routed haudo_ctrl (OpenSTA at the
+       slow and fast Liberty corners with a 5% derate) and the detailed
+       router's violation count.
    * - buffer
      - The buffer with a 2.44 GHz source through 60 ohm and the prescaler
        as load. Phase margin of the self-bias loop from a Middlebrook
@@ -450,8 +359,8 @@ apart from 2.1 ns, which spares the noise source's time points.
        and the drain amplitude from a transient. ngspice has no periodic
        noise analysis, so this is an estimate.
 
-7. Drawn core
-=============
+7. Layout
+=========
 
 haudo_core measures 99.4 um by 107.2 um (10654 um2) and its extraction
 holds 1281.5 fF of wiring capacitance (`make core`, which passes DRC in
@@ -465,12 +374,31 @@ centre in each direction. The vdp and vdn buses are mirrored in x but lie
 
 .. image:: plots/haudo_core_layout.png
 
+7.1 Logic
+---------
+
+haudo_ctrl goes through the stock OpenROAD flow for sky130_fd_sc_hd (`make
+pnr`, flow/config.mk) with REFCLK at 32 MHz, DIVOUT at 100 MHz and
+TEST_SCK at 10 MHz as asynchronous clocks, timed at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a
+5% derate. No Liberty of the kit goes above 1.95 V. The routed block holds
+772 cells (104 flip-flops and one clock gate) in 7886 um2 of cell area on a
+die of 23118 um2. The figures of the flow bench are in the table of
+section 4. REFCLK reaches the test logic through the kit's clock gate
+(sky130_fd_sc_hd__dlclkp_1), which opens only while a test runs, so a
+running reference costs the sleeping macro about 0.4 uA at ff_hot instead
+of about 120 uA (OpenSTA estimate at tt without the gate).
+
 8. Status
 =========
 
-The whole macro runs at every corner with its logic and the core extracted.
-Not yet built: the real-number model and its bench, the production test
-mode and its bench, the logic's flow and the range sweep. They are listed
-in signoff/pending. The VPA decoupling takes about 0.16 mm2 of MIM, most of
-it a damped bank that keeps the bench's 1 nH supply from ringing, and the
-ripple at the centre tap exceeds the 10 mV aimed at in peak-to-peak terms.
+Every row of the specification is built and measured: the whole macro with
+its logic at every corner with the core extracted, the model and its
+agreement with the transistors, the production test against the model,
+the reset test on the routed netlist and the logic flow. The items still
+open stand in signoff/pending. The VPA decoupling takes about 0.16 mm2 of
+MIM, most of it a damped bank that keeps the bench's 1 nH supply from
+ringing, and the ripple at the centre tap exceeds the 10 mV aimed at in
+peak-to-peak terms. The prescaler's first stage relies on the buffer
+holding its clock low in power-down, and the buffer's phase margin is
+measured on a copy of its input stage.

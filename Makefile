@@ -89,11 +89,10 @@ build/pnr/haudo_ctrl.spice: build/pnr/haudo_ctrl_final.v flow/spice_netlist.tcl
 
 # ---------------------------------------------------------------- every code
 # The model bench at tt, ss_cold and ff_hot, the model at every code and a
-# subset of codes on transistors at tt, RANGE_JOBS transient runs at once.
-# The drawn core is not redrawn here (make core-gds).
+# subset of codes on transistors at tt, RANGE_JOBS transient runs at once
 RANGE_JOBS ?= 8
 
-range-sweep: rtl
+range-sweep: rtl core-gds
 	tclsh bench/range_sweep.tcl -j $(RANGE_JOBS)
 
 clean:

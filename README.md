@@ -91,7 +91,7 @@ Two commands set everything up on a fresh machine of this kind:
 | `make core` | draws haudo_core in Magic and runs its DRC, LVS and extraction through signoff (`make core-gds` writes build/core/haudo_core.gds alone) |
 | `make selftest` | runs the production test mode against the real-number model in Icarus, and the reset test on the RTL and on the routed netlist |
 | `make pnr` | takes haudo_ctrl through the stock OpenROAD flow (sky130hd, slow and fast corners) into build/pnr |
-| `make range-sweep` | runs the model bench at the three corners, the model at all 1024 codes and a subset of 156 codes on transistors at tt, and writes doc/range_sweep.csv (about 4 CPU hours) |
+| `make range-sweep` | runs the model bench at the three corners, the model at all 1024 codes and a subset of 156 codes on transistors at tt, and writes doc/range_sweep.csv (about 6 CPU hours, 80 minutes with RANGE_JOBS=5) |
 | `make tank` | loop gain of the tank with the loop broken, at the extreme codes |
 | `make plots` | remakes the datasheet plots in doc/plots (needs Debian's gnuplot-nox) |
 

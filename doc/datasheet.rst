@@ -152,12 +152,63 @@ the least and greatest only). The source says whether a figure comes from
 transistors with the drawn core extracted (every other block from its
 schematic with estimated wire loads), from a block bench, from the model
 or from the logic. All figures come from the whole sign-off run of
-revision CIREV that `.ci/run` made in a clean clone, which ended with
-CITESTS.
+revision c81174b that `.ci/run` made in a clean clone, which ended with
+162 project test cases passed and none failed, then `signoff run signoff/haudo.toml` met all 36 items of its spec check.
 
 .. include:: datasheet_rows.rst
 
-CINARRATIVE
+At the typical corner the macro settles on code (6,28) for 2.4397 GHz
+with +5.40 dBm out, 32.5% drain efficiency and 11.35 mW from both
+supplies (tx, the same run). The VPA centre tap ripples by 16.5 mV peak to
+peak there. The eight tt mismatch samples draw 9.71 to 11.65 mW and give
+HD2 of -63.8 dBc at worst. Output power is lowest at the slow process and
+85 C, +3.85 dBm with 25.1% drain efficiency.
+
+The real-number model (model/haudo_rf_model.sv) solves the transformer
+network for the zero-phase frequency of Z31 with C1 = C_fixed +
+coarse_scale x C_coarse(code) + fine_scale x C_fine(code), the bank tables
+coming from AC runs of the extracted core and of the fine bank at each
+code. The model bench fits the four parameters to the transistor
+frequencies at the four outer codes and compares the model with the
+transistors at (8,32), a code the fit never sees. Its parameters at each
+corner are listed below (model bench, the same run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C_fixed (fF)
+     - C_gate (fF)
+     - coarse_scale
+     - fine_scale
+     - (8,32) transistors / model (GHz)
+     - Start-up (ns)
+   * - tt
+     - 272.98
+     - 321.60
+     - 0.902
+     - 0.922
+     - 2.37991 / 2.37950
+     - 26.7
+   * - ss_cold
+     - 228.12
+     - 377.55
+     - 0.925
+     - 0.938
+     - 2.26014 / 2.25912
+     - 60.7
+   * - ff_hot
+     - 280.40
+     - 290.02
+     - 0.889
+     - 0.913
+     - 2.50997 / 2.51011
+     - 17.6
+
+The start-up time in the model is from EN to 90% of the settled RFOUT peak
+at (15,63), with the oscillation started by the benches' charge kicks. The
+model counts a code as dead below 0.2 V of gate swing, where the buffer
+and prescaler stop dividing at ss_cold.
 
 4.1 Characteristic curves
 -------------------------

@@ -65,8 +65,8 @@ foreach config {haudo haudo_core} {
 foreach config {haudo haudo_core} {
     set path [file join $run_folder $config spec values.csv]
     if {![file exists $path]} {
-        puts stderr "datasheet_rows: $path is missing"
-        exit 1
+        puts stderr "datasheet_rows: $path is missing, its rows read 'not in this run'"
+        continue
     }
     foreach line [lrange [split [string trim [read_file $path]] \n] 1 end] {
         set fields [split $line ,]
@@ -79,16 +79,7 @@ foreach config {haudo haudo_core} {
 }
 
 proc number {value} {
-    set magnitude [expr {abs($value)}]
-    if {$magnitude == 0} {
-        return 0
-    } elseif {$magnitude >= 100} {
-        return [format %.1f $value]
-    } elseif {$magnitude >= 10} {
-        return [format %.2f $value]
-    } else {
-        return [format %.4g $value]
-    }
+    return [format %.5g $value]
 }
 
 # ---------------------------------------------------------------- table
@@ -117,7 +108,7 @@ foreach row $rows {
     set source [expr {[dict exists $sources $bench] ? [dict get $sources $bench] : $bench}]
 
     if {![dict exists $values $config,$name]} {
-        set cells [list "not measured" "" "" "" $source]
+        set cells [list "not in this run" "" "" "" $source]
     } else {
         set points [dict get $values $config,$name]
         set sorted [lsort -real -index 1 $points]
@@ -140,11 +131,14 @@ foreach row $rows {
         } else {
             set worst $high
         }
+        if {[lindex $low 1] == [lindex $high 1] && [llength $points] > 1} {
+            set worst [list "every point" [lindex $low 1]]
+        }
         set cells [list [number [lindex $low 1]] [expr {[llength $typical] ? [join $typical ", "] : "-"}] \
             [number [lindex $high 1]] [lindex $worst 0] $source]
     }
-    append markdown "| [dict get $row about] | $limit | [join [lmap cell $cells {expr {$cell eq "" ? "-" : $cell}}] " | "] |\n"
-    append table "   * - [dict get $row about]\n     - $limit\n"
+    append markdown "| [string map {| \\|} [dict get $row about]] | $limit | [join [lmap cell $cells {expr {$cell eq "" ? "-" : $cell}}] " | "] |\n"
+    append table "   * - [string map {| \\|} [dict get $row about]]\n     - $limit\n"
     foreach cell $cells {
         append table "     - [expr {$cell eq "" ? "-" : $cell}]\n"
     }

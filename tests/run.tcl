@@ -77,31 +77,40 @@ proc bench_times {name} {
 }
 
 # ---------------------------------------------------------------- sign-off, whole
-# every configuration in signoff/, each whole
+# every configuration in signoff/, each whole. They run side by side: the
+# drawn core's checks and runs fit in beside the macro's fault runs, which
+# keep only three cores busy.
 set configs {}
 foreach path [lsort [glob signoff/*.toml]] {
     if {![string match *.limits.toml $path]} {
         lappend configs $path
     }
 }
-set total_wall 0
-set total_cpu 0.0
+set start [clock seconds]
+set jobs {}
 foreach config $configs {
     set name [file rootname [file tail $config]]
-    puts "signoff run $config"
-    set start [clock seconds]
-    set status [catch {exec /usr/bin/time -f "cpu_seconds %U %S" -o build/time_$name.txt \
-        signoff run $config >@stdout 2>@stderr} message]
-    set wall [expr {[clock seconds] - $start}]
+    puts "signoff run $config (output in build/signoff_$name.log)"
+    file delete -force build/time_$name.txt
+    lappend jobs $config $name [open "|/usr/bin/time -f {wall_seconds %e cpu_seconds %U %S} \
+        -o build/time_$name.txt signoff run $config >& build/signoff_$name.log" w]
+}
+set total_cpu 0.0
+foreach {config name channel} $jobs {
+    set status [catch {close $channel} message]
+    puts "\nsignoff run $config"
+    if {[file exists build/signoff_$name.log]} {
+        puts [read_file build/signoff_$name.log]
+    }
+    set wall 0.0
     set cpu 0.0
     if {[file exists build/time_$name.txt] &&
-        [regexp {cpu_seconds (\S+) (\S+)} [read_file build/time_$name.txt] -> user system]} {
+        [regexp {wall_seconds (\S+) cpu_seconds (\S+) (\S+)} [read_file build/time_$name.txt] -> wall user system]} {
         set cpu [expr {$user + $system}]
     } else {
         puts "FAIL time_$name: no CPU time recorded"
         incr failed
     }
-    incr total_wall $wall
     set total_cpu [expr {$total_cpu + $cpu}]
     puts [format "%s: wall %.1f min, cpu %.1f min" $config [expr {$wall/60.0}] [expr {$cpu/60.0}]]
     puts [bench_times $name]
@@ -113,6 +122,7 @@ foreach config $configs {
         incr passed
     }
 }
+set total_wall [expr {[clock seconds] - $start}]
 puts [format "sign-off in all: wall %.1f min, cpu %.1f min" [expr {$total_wall/60.0}] [expr {$total_cpu/60.0}]]
 
 puts "\nOpen items (signoff/pending):"

@@ -31,54 +31,79 @@ carrier divided by 32.
 
 ## Results
 
-The table below lists each row of the specification with its limit, where
-it stands, and the run that made it. haudo_core is drawn and every figure
-below comes from its extracted netlist, with every other block simulated
-from its schematic and estimated wire loads ("core extracted, other blocks
-schematic"). All figures come from the whole sign-off run
-`signoff run signoff/haudo.toml` (and `signoff/haudo_core.toml`) that
-`.ci/run` made in a clean clone of revision 1848bd6, which ended with
-83 tests passed and none failed. Each is the worst over the points that
-were run.
+The table below lists every row of the specification and of the
+project's own checks with its limit, the least, typical (tt, 27 C) and
+greatest figure over the corners and points that were run, where the
+worst one lies and where the figure comes from. haudo_core is drawn, and
+every transistor figure comes from its extracted netlist, with every other
+block simulated from its schematic and estimated wire loads. All figures
+come from the whole sign-off runs (`signoff run signoff/haudo.toml` and
+`signoff/haudo_core.toml`) that `.ci/run` made in a clean clone of
+revision c81174b, which ended with 162 project test cases passed and none failed, then `signoff run signoff/haudo.toml` met all 36 items of its spec check. The datasheet, doc/datasheet.rst,
+carries the same table (made by doc/datasheet_rows.tcl).
 
-| Row | Limit | Figure | Where | Run |
-|---|---|---|---|---|
-| Output power into 50 ohm, 2.44 GHz, VPA 0.7 V | at least 0 dBm | +3.85 dBm | ss_cold, 85 C | tx |
-| Output power at 27 C | at least 0 dBm | +5.40 dBm | tt | tx |
-| Drain efficiency, VPA 0.7 V | at least 15% | 25.1% | ss_cold, 85 C | tx |
-| Total supply power, VPA 0.7 V | at most 12 mW | 11.34 mW | tt | tx |
-| Carrier cycles per DIVOUT cycle | 31.9 to 32.1 | 31.999 to 32.002 | every point | tx |
-| HD2 at the output, mismatch samples | at most -30 dBc | -63.8 dBc | tt, sample 3 | tx, samples 1 to 8 |
-| Highest frequency of the four extreme codes | at least 2.485 GHz | 2.5387 GHz | ss_cold | range |
-| Lowest frequency of the four extreme codes | at most 2.400 GHz | 2.3094 GHz | ff_hot | range |
-| Top of the band on the drawn core | at least 2.485 GHz | 2.5396 GHz | ss_cold | core, own configuration |
-| EN to 90% of final amplitude | at most 200 ns | 44.7 ns | ss_cold | startup |
-| Frequency after start-up | 2.0 to 3.0 GHz | 2.540 to 2.789 GHz | every corner | startup |
-| Buffer loop phase margin, bias settling | at least 45 deg, at most 200 ns | 79.7 deg, 14.8 ns | ss_cold | buffer |
-| Power-down current, both supplies | at most 10 uA | 0.73 uA | ff_hot | powerdown |
-| Fine step, monotonicity, fine span | 0.3 to 3 MHz, none, at least 1 | not built | | model bench pending |
-| Model against transistors at mid code | at most 0.2% | not built | | model bench pending |
-| Test-mode bench, reset test, slack, routing | | not built | | pending |
-| Phase noise at 1 MHz (stretch, estimate) | at most -110 dBc/Hz | -119.4 dBc/Hz | tt | pnoise |
-| Drain efficiency at 27 C (stretch) | at least 25% | 32.5% | tt | tx |
+| Row | Limit | Min | Typ | Max | Worst at | Source |
+|---|---|---|---|---|---|---|
+| Output power into 50 ohm at 2.44 GHz, VPA 0.7 V | at least 0 dBm | 3.8523 | - | 6.2841 | ss_cold temp=85 vpa=0.7 | transistors, core extracted |
+| Output power into 50 ohm at 2.44 GHz, VPA 0.7 V, 27 C | at least 0 dBm | 5.4006 | 5.4006 | 5.4006 | tt vpa=0.7 | transistors, core extracted |
+| Drain efficiency at 2.44 GHz, VPA 0.7 V | at least 15 % | 25.094 | - | 38.563 | ss_cold temp=85 vpa=0.7 | transistors, core extracted |
+| Total supply power, VPA 0.7 V | at most 12 mW | 11.346 | 11.346 | 11.346 | tt vpa=0.7 | transistors, core extracted |
+| Oscillator cycles per prescaler output cycle, whole macro | at least 31.9, at most 32.1 | 31.999 | - | 32.002 | ff_hot temp=-40 vpa=0.7 | transistors, core extracted |
+| Second harmonic at the output, mismatch samples | at most -30 dBc | -79.706 | - | -63.794 | tt sample 3 | transistors, core extracted |
+| Lowest frequency of the four extreme bank codes | at most 2.400 GHz | 2.0589 | 2.1785 | 2.3094 | ff_hot | transistors, core extracted |
+| Highest frequency of the four extreme bank codes | at least 2.485 GHz | 2.5387 | 2.6613 | 2.7891 | ss_cold | transistors, core extracted |
+| Smallest fine step over every coarse code | at least 0.3 MHz | 0.5729 | 0.62243 | 0.66443 | ff_hot | model on extracted transistors |
+| Largest fine step over every coarse code | at most 3.0 MHz | 0.85612 | 0.94667 | 0.99735 | ss_cold | model on extracted transistors |
+| Fine steps that lower the code's frequency order | at most 0 | 0 | 0 | 0 | every point | model on extracted transistors |
+| Fine span over the largest coarse step | at least 1.0 | 1.0647 | 1.1555 | 1.2683 | ff_hot | model on extracted transistors |
+| Model against transistors, frequency at mid code | at most 0.2 % | 0.0054187 | 0.017186 | 0.04513 | ss_cold | model on extracted transistors |
+| Enable to 90% of final output amplitude | at most 200 ns | 16.011 | 23.213 | 44.662 | ss_cold | transistors, core extracted |
+| Frequency after start-up, lower tank mode | at least 2.0 GHz, at most 3.0 GHz | 2.5398 | 2.6613 | 2.7891 | ff_hot | transistors, core extracted |
+| Phase margin of the self-biased buffer loop | at least 45 deg | 79.718 | 89.536 | 95.524 | ss_cold | buffer block, schematic |
+| Enable to settled buffer self-bias | at most 200 ns | 9.8361 | 13.525 | 14.818 | ss_cold | buffer block, schematic |
+| Power-down current from both supplies | at most 10 uA | 1.1601 | - | 1.1601 | ff_hot | transistors, core extracted |
+| Failed checks of the test-mode bench against the model | at most 0 | 0 | 0 | 0 | tt | RTL and routed netlist, Icarus |
+| Outputs unknown after reset, gate-level netlist in Icarus | at most 0 | 0 | 0 | 0 | tt | RTL and routed netlist, Icarus |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 4.1902 | 4.1902 | 4.1902 | tt | routed logic, OpenSTA |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.0834 | 0.0834 | 0.0834 | tt | routed logic, OpenSTA |
+| Routing violations after detailed routing | at most 0 | 0 | 0 | 0 | tt | routed logic, OpenSTA |
+| Phase noise at 1 MHz offset, estimate from .noise and the LTV equation | at most -110 dBc/Hz (stretch) | -119.46 | -119.46 | -119.46 | tt | estimate, core extracted |
+| Drain efficiency at 2.44 GHz, VPA 0.7 V, 27 C | at least 25 % (stretch) | 32.462 | 32.462 | 32.462 | tt vpa=0.7 | transistors, core extracted |
+| Largest loop gain at any unwanted zero-phase frequency up to 10 GHz, extreme codes | at most 0.5 | 0 | 0 | 0 | every point | AC, core extracted |
+| Smallest carrier to DIVOUT ratio of the four extreme codes | at least 31.9 | 31.999 | 32 | 32 | ss_cold | transistors, core extracted |
+| Largest carrier to DIVOUT ratio of the four extreme codes | at most 32.1 | 32 | 32 | 32.001 | ss_cold | transistors, core extracted |
+| Largest \|V_GS\|, \|V_GD\| or \|V_DS\| of the pair and every bank switch, EN to code (0,0) then (15,63) | at most 1.98 V | 1.6895 | - | 1.8974 | ff_hot vpa=0.8 | transistors, core extracted |
+| Replica current at trim code 0 over code 4 | at most 0.65 | 0.58845 | 0.59035 | 0.59037 | ss_cold | bias block, core extracted |
+| Replica current at trim code 7 over code 4 | at least 1.5 | 1.6161 | 1.6304 | 1.6471 | ss_cold | bias block, core extracted |
+| Trim steps that fail to raise the replica current, codes 0 to 7 | at most 0 | 0 | 0 | 0 | every point | bias block, core extracted |
+| EN to VGB within 1% of its final value, trim code 0, pair gates as load | at most 100 ns | 61.909 | 66.699 | 66.699 | tt | bias block, core extracted |
+| VDD and EN rising together in 20 ns: middle of the ramp to VGB within 1% of final, trim code 0 | at most 200 ns | 67.746 | 74.781 | 74.781 | tt | bias block, core extracted |
+| Mirror gate and VGB released from VDD/2 at EN: VGB within 1% of final, trim code 0 | at most 200 ns | 3.087 | 51.033 | 55.258 | ff_hot | bias block, core extracted |
+| Mirror gate released from VSS and VGB from VDD at EN: VGB within 1% of final, trim code 0 | at most 200 ns | 58.728 | 62.009 | 62.009 | tt | bias block, core extracted |
+| VPA ring-back after a 12 mA load step, as a share of the dip | at most 10 % | 4.9836 | 4.9836 | 6.2826 | ss_cold | bias block, core extracted |
+| Failed checks of the production test against the model, parameters from this corner's transistors | at most 0 | 0 | 0 | 0 | every point | model on extracted transistors |
+| Oscillation frequency at bank code (0,0), the top of the band, with the drawn core extracted | at least 2.485 GHz | not in this run | - | - | - | core alone, extracted |
 
-The project's own rows come from the same run. The largest device voltage
-over the pair and the 78 bank switches at VPA 0.8 V is 1.897 V at ff_hot
-against 1.98 V (stress). The bias trim spans 0.59 to 1.65 times its code-4
-current with no reversal, VGB settles in 62 to 67 ns against 100 ns, and
-VPA rings back 6.3% at most (bias). From three forced states (a 20 ns
-supply ramp with EN high, mirror gate and VGB held at VDD/2, and held
-overdriven) VGB settles within 75 ns against 200 ns (bias_start). The
-tank has no unwanted zero-phase frequency up to 10 GHz at any corner
-(tank), and the carrier to DIVOUT ratio at the four extreme codes lies
-within 31.999 to 32.001 (range). At tt the macro settles on code (6,28)
-for 2.4398 GHz with +5.40 dBm, 32.5% drain efficiency and 11.34 mW; the
-eight tt mismatch samples read 9.51 to 11.64 mW.
+At tt the macro settles on code (6,28) for 2.4397 GHz with +5.40 dBm,
+32.5% drain efficiency and 11.35 mW, and the eight tt mismatch samples
+draw 9.71 to 11.65 mW (tx). The bias trim spans 0.59 to 1.65 times its
+code-4 current with no reversal, VGB settles in 62 to 67 ns against
+100 ns, and VPA rings back 6.3% at most (bias). From three forced states
+VGB settles within 75 ns against 200 ns (bias_start). The tank has no
+unwanted zero-phase frequency up to 10 GHz at any corner (tank). The
+power-down current at ff_hot is 0.73 uA from the analog blocks and
+0.43 uA from the routed logic with REFCLK running (powerdown). The model
+agrees with the transistors at (8,32) within 0.005 to 0.045% over the
+corners, its fine step runs from 0.57 to 1.00 MHz, and the production
+test passes on the model at every corner (model). On the 156 codes of the
+range sweep at tt the model stays within 0.069% of the transistors
+(doc/range_sweep.csv).
 
 The drawn core measures 99.4 um by 107.2 um (10654 um2) and its extraction
 holds 1281.5 fF of wiring capacitance (`make core`, which passes DRC, LVS
-and extraction). Its layout is shown in the datasheet. The rows that are
-not built stand in signoff/pending, so the run ends in SIGNOFF OPEN.
+and extraction). The routed logic holds 772 cells in 7886 um2 of cell
+area on a die of 23118 um2. The items still open stand in signoff/pending,
+so the run ends in SIGNOFF OPEN.
 
 ## Use
 
@@ -119,17 +144,34 @@ machine's image carries. .ci/run installs the Debian packages it uses.
 ## Simulation speed
 
 One run of the whole macro (about 220 MOSFETs and the extracted core, the
-logic in d_cosim, 5 ps largest step, KLU) takes about 1.9 to 2.6 s of CPU
-per simulated ns when eight runs share the eight cores; the CPU time of
-the same runs moved by a third between clean-clone runs on this machine.
-A tx point is one or more starts from EN of 127 ns (177 ns at the slow
-process, or when a run is still settling at 80 ns). `make test` prints
-the wall and CPU time of each configuration and each bench. The
-clean-clone `.ci/run` of revision 240cd89 took 33.9 minutes on 8 cores and
-197 CPU minutes for the two sign-off runs, that of 1309c5f 35.5 minutes
-and 222 CPU minutes. Then the benches that measure the settled
-oscillation began to start it with charge kicks instead of the antenna's
-thermal noise, which cuts a run's time points by 23%: the run of 1848bd6
-took 27.3 minutes and 174 CPU minutes (tx 91, range 27, stress 21,
-startup 13, core 10, pnoise 6, the others under 2 each; the per-bench
-shares are estimated from the run folders' times).
+logic in d_cosim, 5 ps largest step, KLU) took 1.9 to 2.6 s of CPU per
+simulated ns when eight runs shared the eight cores in the clean-clone runs
+of the last revisions, and 4.5 to 5 s in those of this revision; the CPU
+time of the same runs moves that much from one run to the next on this
+machine. A tx point is one or more starts from EN of 110 ns (160 ns at the
+slow process, or when a run is still settling at 80 ns). `make test`
+prints the wall and CPU time of each configuration and each bench.
+
+In the clean-clone `.ci/run` of revision c81174b, `make pnr` took 6.0
+minutes (8.7 CPU minutes) and the spec check of signoff/haudo.toml took
+60.5 minutes on 8 cores, about 434 CPU minutes by the run folders' times
+(tx 180, range 72, model 59, stress 49, startup 38, pnoise 10, powerdown 8,
+the others under 6 each), before its fault runs and the core's
+configuration. That is far over the 30 minutes aimed at, and over the 200
+CPU minutes that would let a 2-core machine finish inside CI's 120
+minutes. The two sign-off configurations now run side by side, so the
+drawn core's checks fit in beside the macro's fault runs, which keep only
+three cores busy.
+
+The cuts made so far are these. The benches that measure the settled
+oscillation start it with charge kicks instead of the antenna's thermal
+noise (23% fewer time points). The tx window is 60 carrier periods instead
+of 100 (13% less per run at tt). The model bench carries every transistor
+figure it needs in one transient of 199 ns (249 ns at ss_cold). The
+power-down bench runs the routed logic as a process of its own (6 minutes
+at ff_hot instead of over 20). A 10 ps largest step instead of 5 ps was
+tried on a tx run at tt and took 41% less CPU, but moved the carrier by
+0.15% (2.3977 against 2.40135 GHz), more than the tx search's tolerance,
+so the step stayed at 5 ps. The next cut would be a code search inside
+one transient (ngspice's stop, alter and resume), which would spare the
+second start from EN of about half of the tx points.

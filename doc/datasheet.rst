@@ -157,6 +157,11 @@ revision c81174b that `.ci/run` made in a clean clone, which ended with
 
 .. include:: datasheet_rows.rst
 
+The drawn core's own row (signoff/haudo_core.toml) reads "not in this
+run" because that configuration had not finished when the table was made.
+In the clean-clone run of 1848bd6, with the same core, layout and core
+bench, it read 2.5396 GHz at ss_cold.
+
 At the typical corner the macro settles on code (6,28) for 2.4397 GHz
 with +5.40 dBm out, 32.5% drain efficiency and 11.35 mW from both
 supplies (tx, the same run). The VPA centre tap ripples by 16.5 mV peak to

@@ -84,6 +84,11 @@ carries the same table (made by doc/datasheet_rows.tcl).
 | Failed checks of the production test against the model, parameters from this corner's transistors | at most 0 | 0 | 0 | 0 | every point | model on extracted transistors |
 | Oscillation frequency at bank code (0,0), the top of the band, with the drawn core extracted | at least 2.485 GHz | not in this run | - | - | - | core alone, extracted |
 
+The drawn core's own row (signoff/haudo_core.toml) reads "not in this
+run" because that configuration had not finished when the table was made.
+In the clean-clone run of 1848bd6, with the same core, layout and core
+bench, it read 2.5396 GHz at ss_cold.
+
 At tt the macro settles on code (6,28) for 2.4397 GHz with +5.40 dBm,
 32.5% drain efficiency and 11.35 mW, and the eight tt mismatch samples
 draw 9.71 to 11.65 mW (tx). The bias trim spans 0.59 to 1.65 times its

@@ -166,7 +166,10 @@ configuration. That is far over the 30 minutes aimed at, and over the 200
 CPU minutes that would let a 2-core machine finish inside CI's 120
 minutes. The two sign-off configurations now run side by side, so the
 drawn core's checks fit in beside the macro's fault runs, which keep only
-three cores busy.
+three cores busy. The planted fine-unit fault, which reruns the model
+bench at three corners two cores at a time (about 40 minutes of wall time
+in that run), runs only with `signoff run --release`, so that `.ci/run`
+stays inside CI's 120 minutes; it stands in signoff/pending.
 
 The cuts made so far are these. The benches that measure the settled
 oscillation start it with charge kicks instead of the antenna's thermal

@@ -341,6 +341,14 @@ and fix.
      - The logic runs on its own beside the analog run, 100 ns at a 2 ns
        step with the current averaged over two REFCLK periods (powerdown
        at ff_hot: 0.733 uA analog and 0.427 uA logic, 6 minutes).
+   * - The clean-clone run of c81174b would have taken .ci/run past CI's
+       120 minutes (spec check 60.5 minutes, then the faults).
+     - The same benches took 4.5 to 5 s of CPU per simulated ns against
+       1.9 to 2.6 s in the runs before, and the fine-unit fault reran the
+       model bench at three corners two cores at a time, in two rounds of
+       about 20 minutes.
+     - The fine-unit fault runs with --release only (signoff/pending), and
+       the two sign-off configurations run side by side.
 
 4. Crossed corners
 ==================

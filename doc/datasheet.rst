@@ -151,9 +151,11 @@ lies. Typical is the tt corner at 27 C (tt at -40 and 85 C is counted in
 the least and greatest only). The source says whether a figure comes from
 transistors with the drawn core extracted (every other block from its
 schematic with estimated wire loads), from a block bench, from the model
-or from the logic. All figures come from the whole sign-off run of
-revision c81174b that `.ci/run` made in a clean clone, which ended with
-162 project test cases passed and none failed, then `signoff run signoff/haudo.toml` met all 36 items of its spec check.
+or from the logic. All figures come from the clean-clone `.ci/run` of
+revision c81174b, in which 162 project test cases passed and none failed
+and the spec check of `signoff run signoff/haudo.toml` met all 36 of its
+items. That run's fault checks and the drawn core's own configuration had
+not finished when the table was made.
 
 .. include:: datasheet_rows.rst
 

@@ -37,9 +37,11 @@ greatest figure over the corners and points that were run, where the
 worst one lies and where the figure comes from. haudo_core is drawn, and
 every transistor figure comes from its extracted netlist, with every other
 block simulated from its schematic and estimated wire loads. All figures
-come from the whole sign-off runs (`signoff run signoff/haudo.toml` and
-`signoff/haudo_core.toml`) that `.ci/run` made in a clean clone of
-revision c81174b, which ended with 162 project test cases passed and none failed, then `signoff run signoff/haudo.toml` met all 36 items of its spec check. The datasheet, doc/datasheet.rst,
+come from the clean-clone `.ci/run` of revision c81174b, in which 162
+project test cases passed and none failed and the spec check of `signoff
+run signoff/haudo.toml` met all 36 of its items. That run's fault checks
+and the drawn core's own configuration had not finished when the table
+was made. The datasheet, doc/datasheet.rst,
 carries the same table (made by doc/datasheet_rows.tcl).
 
 | Row | Limit | Min | Typ | Max | Worst at | Source |

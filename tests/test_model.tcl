@@ -160,62 +160,39 @@ set sources [list $tank [file join $root model haudo_rf_model.sv] [file join $ro
 set image [file join $work sweep.vvp]
 if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
     result model_build 0 $message
-    # ----------------------------------------------------------------------------
-# DIVOUT
-# ----------------------------------------------------------------------------
-# From EN the first edge comes after t_start_ns (60 ns in the example) and
-# then one every 16 carrier periods. With the drain amplitude at (0,0) set
-# to zero, DIVOUT stays low there for 2 us, against 322 edges live.
-set image [file join $work divout.vvp]
-if {[catch {exec iverilog -g2012 -o $image $tank [file join $root model haudo_rf_model.sv] \
-        [file join $root tests cases model_divout_tb.sv] 2>@1} message]} {
-    result model_divout 0 $message
 } else {
-    set figures [figures_of [exec vvp -n $image +haudo_params=$example 2>@1]]
-    set carrier [dict get $figures carrier_1563_ghz]
-    check_figures model_divout_live $figures [list \
-        first_edge_ns 60 1e-6  period_1563_ns [expr {32/$carrier}] 1e-6  carrier_1563_ghz 2.112085 2e-6 \
-        rfout_1563_v 0.6 1e-9  divout_off 0 0  rfout_off_v 0 0  edges_00 322 1] {}
-    set dead [file join $work dead.txt]
-    write_file $dead [regsub -line {^vd_amp_0_0_v .*$} [read_file $example] "vd_amp_0_0_v 0"]
-    set figures [figures_of [exec vvp -n $image +haudo_params=$dead 2>@1]]
-    check_figures model_divout_dead $figures {edges_00 0 0  first_edge_ns 60 1e-6} {}
-}
+    # The example set runs, and DIVOUT at (0,0) is 32 carrier periods of the
+    # network at C1 = 311.9 + 50 + 40 fF, C2 2.8 pF and C_gate 370 fF.
+    if {[catch {exec vvp -n $image +haudo_params=$example 2>@1} output]} {
+        result model_example 0 [string range $output end-300 end]
+    } elseif {[catch {read_sweep $output} table]} {
+        result model_example 0 $table
+    } else {
+        result model_example [expr {abs([dict get $table 0,0] - 2.660995) < 2e-6}] \
+            "DIVOUT at (0,0) gives [dict get $table 0,0] GHz, the network 2.660995 GHz"
+    }
 
-finish
+    proc bad_params {name text reason} {
+        global work image
+        set path [file join $work $name.txt]
+        write_file $path $text
+        set status [catch {exec vvp -n $image +haudo_params=$path 2>@1} output]
+        result $name [expr {$status != 0 && [string match "*$reason*" $output]}] \
+            "vvp exit $status without '$reason': [string range $output 0 200]"
+    }
+    set text [read_file $example]
+    bad_params model_params_missing_name [regsub -line {^c_fine_17_ff .*$} $text ""] "c_fine_17_ff missing"
+    bad_params model_params_unknown_name "$text\nc_spare_ff 1.0\n" "unknown parameter c_spare_ff"
+    bad_params model_params_garbled [regsub -line {^c_gate_ff .*$} $text "c_gate_ff 3x0"] "c_gate_ff"
+    bad_params model_params_no_value [regsub -line {^t_start_ns .*$} $text "t_start_ns"] "t_start_ns"
+    bad_params model_params_twice "$text\nfine_scale 1.0\n" "fine_scale given twice"
+    set status [catch {exec vvp -n $image +haudo_params=[file join $work none.txt] 2>@1} output]
+    result model_params_no_file [expr {$status != 0 && [string match "*cannot open*" $output]}] \
+        "a missing file gave exit $status"
+    set status [catch {exec vvp -n $image 2>@1} output]
+    result model_params_no_plusarg [expr {$status != 0 && [string match "*+haudo_params*" $output]}] \
+        "no plusarg gave exit $status"
 }
-
-# The example set runs, and DIVOUT at (0,0) is 32 carrier periods of the
-# network at C1 = 311.9 + 50 + 40 fF, C2 2.8 pF and C_gate 370 fF.
-if {[catch {exec vvp -n $image +haudo_params=$example 2>@1} output]} {
-    result model_example 0 [string range $output end-300 end]
-} elseif {[catch {read_sweep $output} table]} {
-    result model_example 0 $table
-} else {
-    result model_example [expr {abs([dict get $table 0,0] - 2.660995) < 2e-6}] \
-        "DIVOUT at (0,0) gives [dict get $table 0,0] GHz, the network 2.660995 GHz"
-}
-
-proc bad_params {name text reason} {
-    global work image
-    set path [file join $work $name.txt]
-    write_file $path $text
-    set status [catch {exec vvp -n $image +haudo_params=$path 2>@1} output]
-    result $name [expr {$status != 0 && [string match "*$reason*" $output]}] \
-        "vvp exit $status without '$reason': [string range $output 0 200]"
-}
-set text [read_file $example]
-bad_params model_params_missing_name [regsub -line {^c_fine_17_ff .*$} $text ""] "c_fine_17_ff missing"
-bad_params model_params_unknown_name "$text\nc_spare_ff 1.0\n" "unknown parameter c_spare_ff"
-bad_params model_params_garbled [regsub -line {^c_gate_ff .*$} $text "c_gate_ff 3x0"] "c_gate_ff"
-bad_params model_params_no_value [regsub -line {^t_start_ns .*$} $text "t_start_ns"] "t_start_ns"
-bad_params model_params_twice "$text\nfine_scale 1.0\n" "fine_scale given twice"
-set status [catch {exec vvp -n $image +haudo_params=[file join $work none.txt] 2>@1} output]
-result model_params_no_file [expr {$status != 0 && [string match "*cannot open*" $output]}] \
-    "a missing file gave exit $status"
-set status [catch {exec vvp -n $image 2>@1} output]
-result model_params_no_plusarg [expr {$status != 0 && [string match "*+haudo_params*" $output]}] \
-    "no plusarg gave exit $status"
 
 # ----------------------------------------------------------------------------
 # DIVOUT

@@ -41,12 +41,20 @@ test: rtl core-gds pnr
 # ---------------------------------------------------------------- drawn core
 # Magic exits 0 even when the script stops, so the GDS is removed first and
 # must be there afterwards.
+# The same step extracts the core flat and merges its parallel fingers
+# into the netlist that every sign-off simulation of the core reads.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 core-gds:
-	rm -f build/core/haudo_core.gds
-	magic -dnull -noconsole \
-	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  layout/haudo_core.tcl </dev/null
+	rm -f build/core/haudo_core.gds build/core/haudo_core_flat.spice \
+	  build/core/haudo_core_merged.spice
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/haudo_core.tcl </dev/null
 	test -s build/core/haudo_core.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/haudo_core_extract.tcl \
+	  </dev/null >build/core/extract.log 2>&1
+	test -s build/core/haudo_core_flat.spice || { tail -20 build/core/extract.log >&2; exit 1; }
+	tclsh layout/merge_fingers.tcl build/core/haudo_core_flat.spice \
+	  spice/haudo_core.spice haudo_core build/core/haudo_core_merged.spice
 
 core: core-gds
 	signoff run signoff/haudo_core.toml --only drc,lvs,pex

@@ -25,3 +25,56 @@ proc figures_of {output} {
     }
     return $figures
 }
+
+# ---------------------------------------------------------------- command benches
+# the run folder of a signoff command bench, which needs the kit header
+# and the cell netlist as well
+proc signoff_work {bench} {
+    global env
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists env($name)]} {
+            puts stderr "$bench: $name is not set"
+            exit 2
+        }
+    }
+    file mkdir $env(SIGNOFF_DIR)
+    return $env(SIGNOFF_DIR)
+}
+
+# the macro's two upper levels with the project root filled in
+proc write_macro_top {root work} {
+    set text ""
+    foreach file {spice/haudo_rf.spice spice/haudo.spice} {
+        append text [string map [list {$ROOT} $root] [read_file [file join $root $file]]] \n
+    }
+    set path [file join $work top.spice]
+    write_file $path $text
+    return $path
+}
+
+# NAME.sp decks in work as ngspice processes side by side; each log is
+# kept as NAME.log. Returns the output of each, or an error naming the
+# first deck whose process failed or printed an ngspice error.
+proc run_side_by_side {work names} {
+    foreach name $names {
+        set channel($name) [open "|ngspice -b [file join $work $name.sp] 2>@1" r]
+    }
+    set outputs {}
+    set problem ""
+    foreach name $names {
+        set output [read $channel($name)]
+        write_file [file join $work $name.log] $output
+        if {[catch {close $channel($name)} message]} {
+            if {$problem eq ""} {
+                set problem "ngspice failed in $name.sp: $message"
+            }
+        } elseif {[regexp -line {^(Error|ERROR).*$} $output line] && $problem eq ""} {
+            set problem "ngspice error in $name.sp: $line"
+        }
+        dict set outputs $name $output
+    }
+    if {$problem ne ""} {
+        return -code error $problem
+    }
+    return $outputs
+}

@@ -7,25 +7,11 @@
 # restart within one ngspice process, so every code needs its own.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)]} {
-        puts stderr "macro_run: $name is not set"
-        exit 2
-    }
-}
-set work $env(SIGNOFF_DIR)
-file mkdir $work
 source [file join $root bench common.tcl]
+set work [signoff_work macro_run]
 
 # ---------------------------------------------------------------- run files
-# top level with the project root filled in
-set top [file join $work top.spice]
-set text ""
-foreach file {spice/haudo_rf.spice spice/haudo.spice} {
-    append text [string map [list {$ROOT} $root] [read_file [file join $root $file]]] \n
-}
-write_file $top $text
-
+set top [write_macro_top $root $work]
 if {[info exists env(TX_TOP)]} {
     set top $env(TX_TOP)
 }

@@ -12,14 +12,7 @@ source [file join $root bench common.tcl]
 source [file join $root bench model_figures.tcl]
 source [file join $root bench model_schedule.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)]} {
-        puts stderr "model: $name is not set"
-        exit 2
-    }
-}
-set work $env(SIGNOFF_DIR)
-file mkdir $work
+set work [signoff_work model]
 set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "unknown"}]
 set process [expr {[info exists env(SIGNOFF_PROCESS)] ? $env(SIGNOFF_PROCESS) : "ss"}]
 
@@ -29,12 +22,7 @@ proc fail {message} {
 }
 
 # ---------------------------------------------------------------- decks
-set top [file join $work top.spice]
-set text ""
-foreach file {spice/haudo_rf.spice spice/haudo.spice} {
-    append text [string map [list {$ROOT} $root] [read_file [file join $root $file]]] \n
-}
-write_file $top $text
+set top [write_macro_top $root $work]
 
 lassign [model_run_deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $top \
     [model_first_open_ns $process]] run_deck labels stop
@@ -88,19 +76,11 @@ write_file [file join $work fine.sp] [bank_deck fine \
 # The three runs go side by side; every one must exit cleanly and print
 # every figure that follows from it.
 set start [clock milliseconds]
-foreach run {run coarse fine} {
-    set channel($run) [open "|ngspice -b [file join $work $run.sp] 2>@1" r]
+if {[catch {run_side_by_side $work {run coarse fine}} outputs]} {
+    fail $outputs
 }
 foreach run {coarse fine run} {
-    set output($run) [read $channel($run)]
-    write_file [file join $work $run.log] $output($run)
-    if {[catch {close $channel($run)} message]} {
-        fail "ngspice failed in $run.sp: $message"
-    }
-    if {[regexp -line {^(Error|ERROR).*$} $output($run) line]} {
-        fail "ngspice error in $run.sp: $line"
-    }
-    set figures($run) [figures_of $output($run)]
+    set figures($run) [figures_of [dict get $outputs $run]]
 }
 # CPU of the finished ngspice processes, from this process's own record
 # of its waited-for children (clock ticks of 10 ms)

@@ -30,18 +30,13 @@ foreach {name template extra} [list \
 }
 
 # ---------------------------------------------------------------- runs
-foreach name $decks {
-    set channel($name) [open "|ngspice -b [file join $work pd_$name.sp] 2>@1" r]
+if {[catch {run_side_by_side $work [lmap name $decks {string cat pd_ $name}]} outputs]} {
+    puts stderr "powerdown: $outputs"
+    exit 1
 }
 set currents {}
 foreach name $decks {
-    set output [read $channel($name)]
-    write_file [file join $work pd_$name.log] $output
-    if {[catch {close $channel($name)} message]} {
-        puts stderr "powerdown: ngspice failed on pd_$name.sp: $message"
-        exit 1
-    }
-    dict set currents $name [figures_of $output]
+    dict set currents $name [figures_of [dict get $outputs pd_$name]]
 }
 
 if {[catch {total_current [dict get $currents macro] [dict get $currents logic]} figures]} {

@@ -349,6 +349,21 @@ and fix.
        about 20 minutes.
      - The fine-unit fault runs with --release only (signoff/pending), and
        the two sign-off configurations run side by side.
+   * - The clean-clone run of 0d7add4 still took 311 CPU minutes for the
+       macro's spec check (tx 159).
+     - Magic's extraction of the drawn core writes every finger as a
+       device of its own (272 nfet_01v8_lvt, 60 pfet_01v8_lvt and 36
+       nfet_01v8 fingers against 25 devices in the schematic), and every
+       whole-macro run evaluated them all.
+     - ``make core-gds`` extracts the core flat in Magic and
+       layout/merge_fingers.tcl merges parallel fingers into one device of
+       the summed w with nf fingers, keeping every capacitor. Both
+       configurations simulate that netlist (``extracted``), and
+       tests/test_core_extract.tcl holds it to signoff's own per-finger
+       extraction (gate width, junction area and capacitance on every
+       named net). tx at tt then took 72 CPU seconds a point and the model
+       bench 3 CPU minutes (``signoff sim``, revision after 0d7add4), with
+       the same figures to 0.002 dB in Pout.
 
 4. Crossed corners
 ==================

@@ -1,0 +1,186 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# test_core_extract.tcl  Finger merge of the drawn core's extraction
+# ============================================================================
+source [file join [file dirname [info script]] lib.tcl]
+source [file join $root layout merge_fingers.tcl]
+work_folder extract
+
+proc merged_lines {path} {
+    set lines {}
+    foreach line [merge::read_lines $path] {
+        if {[regexp {^[XC]} $line]} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+proc line_of {lines name} {
+    foreach line $lines {
+        if {[lindex $line 0] eq $name} {
+            return $line
+        }
+    }
+    return ""
+}
+
+# ---------------------------------------------------------------- known netlist
+# X1 to X3 are one device of 3 fingers: X2's source area lands on the
+# merged drain, because its drain is vss. X4 is a shorted dummy and X5 a
+# finger of another width.
+set out [file join $work merged.spice]
+if {[catch {merge::run [file join $root tests cases merge_flat.spice] \
+        [file join $root tests cases merge_schematic.spice] cell $out} message]} {
+    result merge_known 0 $message
+} else {
+    set lines [merged_lines $out]
+    set problems {}
+    set expect {
+        X1 {out in vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=3 ad=0.6 as=0.8 pd=6 ps=8}
+        X5 {out in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.5 as=0.5 pd=5 ps=5}
+        X6 {net1 out vss sky130_fd_pr__res_high_po_0p35 l=5.5}
+        X7 {net1 in vss sky130_fd_pr__res_high_po_0p35 l=5.5}
+        Cw1 {out vss 2.5e-15}
+        Cw2 {net1 vss 1.25e-16}
+    }
+    foreach {name text} $expect {
+        set line [line_of $lines $name]
+        if {[lrange $line 1 end] ne $text} {
+            lappend problems "$name reads '$line'"
+        }
+    }
+    foreach name {X2 X3 X4 Cw3} {
+        if {[line_of $lines $name] ne ""} {
+            lappend problems "$name is still there"
+        }
+    }
+    if {[llength $lines] != 6} {
+        lappend problems "[llength $lines] lines, expected 6"
+    }
+    if {![regexp -line {^\.subckt cell in out vss$} [read_file $out]]} {
+        lappend problems "ports not in the schematic's order"
+    }
+    result merge_known [expr {![llength $problems]}] [join $problems "; "]
+}
+
+# ---------------------------------------------------------------- bad input
+set good [read_file [file join $root tests cases merge_flat.spice]]
+set schematic [file join $root tests cases merge_schematic.spice]
+foreach {name from to} {
+    merge_bad_parameter  {w=2 l=0.15} {w=2x l=0.15}
+    merge_unknown_line   {C1 in out 0} {Q1 in out vss npn}
+    merge_bad_capacitor  {C0 out vss 2.5f} {C0 out vss}
+    merge_three_nodes    {X5 out in vss vss} {X5 out in vss}
+    merge_multiplier     {w=2 l=0.15} {w=2 l=0.15 m=2}
+    merge_no_subckt      {.subckt cell_flat} {}
+} {
+    if {[string first $from $good] < 0} {
+        result $name 0 "the case text '$from' is not in merge_flat.spice"
+        continue
+    }
+    set path [file join $work $name.spice]
+    write_file $path [string map [list $from $to] $good]
+    set status [catch {merge::run $path $schematic cell [file join $work $name.out]} message]
+    result $name [expr {$status && ![file exists [file join $work $name.out]]}] \
+        "merged without an error"
+}
+set status [catch {merge::run [file join $work absent.spice] $schematic cell \
+    [file join $work absent.out]} message]
+result merge_missing_file $status "a missing netlist merged without an error"
+set status [catch {merge::run [file join $root tests cases merge_flat.spice] $schematic \
+    other [file join $work other.out]} message]
+result merge_missing_cell $status "a cell absent from the schematic merged without an error"
+write_file [file join $work spare.spice] ".subckt cell in out vss spare\n.ends cell\n"
+set status [catch {merge::run [file join $root tests cases merge_flat.spice] \
+    [file join $work spare.spice] cell [file join $work spare.out]} message]
+result merge_lost_port $status "a port that reaches no device merged without an error"
+
+# ---------------------------------------------------------------- drawn core
+# The merged netlist against Magic's own per-finger extraction through
+# signoff: the same gate width on every gate net, the same junction area
+# and the same capacitance on every named net.
+# signoff ties floating metal pieces to ground through 1e15 ohm
+proc device_sums {path} {
+    set lines [lsearch -all -inline -not -regexp [merge::read_lines $path] {^Rfloat}]
+    lassign [merge::parse $lines] devices capacitors
+    set width {}
+    set junction {}
+    set capacitance {}
+    set transistors 0
+    foreach device $devices {
+        if {![merge::is_mos [dict get $device model]]} {
+            continue
+        }
+        lassign [dict get $device nodes] drain gate source bulk
+        if {$drain eq $gate && $gate eq $source && $source eq $bulk} {
+            continue
+        }
+        incr transistors
+        set params [dict get $device params]
+        set key "[dict get $device model] $gate"
+        if {![dict exists $width $key]} {
+            dict set width $key 0.0
+        }
+        dict set width $key [expr {[dict get $width $key] + [dict get $params w]}]
+        foreach {net key} [list $drain ad $source as] {
+            if {![dict exists $junction $net]} {
+                dict set junction $net 0.0
+            }
+            dict set junction $net [expr {[dict get $junction $net] + [dict get $params $key]}]
+        }
+    }
+    foreach capacitor $capacitors {
+        lassign $capacitor a b value
+        foreach net [lsort -unique [list $a $b]] {
+            if {![dict exists $capacitance $net]} {
+                dict set capacitance $net 0.0
+            }
+            dict set capacitance $net [expr {[dict get $capacitance $net] + $value}]
+        }
+    }
+    return [list $width $junction $capacitance $transistors]
+}
+
+proc compare_named {name reference merged scale} {
+    set problems {}
+    dict for {key value} $reference {
+        if {[string match net* [lindex $key end]]} {
+            continue
+        }
+        if {![dict exists $merged $key]} {
+            lappend problems "$key missing"
+        } elseif {abs([dict get $merged $key] - $value) > 1e-3 * abs($value) + $scale} {
+            lappend problems "$key [dict get $merged $key] against $value"
+        }
+    }
+    dict for {key value} $merged {
+        if {![string match net* [lindex $key end]] && ![dict exists $reference $key]} {
+            lappend problems "$key only in the merged netlist"
+        }
+    }
+    result $name [expr {![llength $problems]}] [join [lrange $problems 0 4] "; "]
+}
+
+set merged_core [file join $root build core haudo_core_merged.spice]
+set reference_core [file join $root build extracted haudo_core.spice]
+if {![file exists $merged_core] || ![file exists [file join $root build core haudo_core.gds]]} {
+    result core_merge_reference 0 "no drawn core: run make core-gds first"
+} elseif {[catch {exec signoff extract tests/cases/core_magic_reference.toml haudo_core 2>@1} message]} {
+    result core_merge_reference 0 "signoff extract failed: [string range $message end-300 end]"
+} elseif {![regexp {extracted by Magic} [read_file $reference_core]]} {
+    result core_merge_reference 0 "$reference_core is not Magic's own extraction"
+} elseif {[catch {device_sums $reference_core} reference] || [catch {device_sums $merged_core} merged]} {
+    result core_merge_reference 0 "unreadable netlist: [expr {[info exists merged] ? $merged : $reference}]"
+} else {
+    lassign $reference ref_width ref_junction ref_capacitance ref_count
+    lassign $merged width junction capacitance count
+    result core_merge_reference [expr {$ref_count > 300}] "only $ref_count fingers in the reference"
+    compare_named core_merge_gate_width $ref_width $width 1e-6
+    compare_named core_merge_junction $ref_junction $junction 1e-6
+    compare_named core_merge_capacitance $ref_capacitance $capacitance 1e-18
+    # pair 2, plate drivers 8, bank switches 15, as in spice/haudo_core.spice
+    result core_merge_devices [expr {$count == 25}] "$count transistors after the merge"
+}
+
+finish

@@ -120,7 +120,7 @@ Two commands set everything up on a fresh machine of this kind:
 |---|---|
 | `make sim CORNER=ss TEMP=-40 VPA=0.7` | builds the logic, draws the core and runs the tx bench of the whole macro at one point (CORNER is tt, ss or ff) |
 | `make test` | builds the logic, the core and the logic flow, runs the project's own tests, then `signoff run` whole on each configuration in signoff/, prints signoff/pending, and ends on a line 'N passed, N failed' |
-| `make core` | draws haudo_core in Magic and runs its DRC, LVS and extraction through signoff (`make core-gds` writes build/core/haudo_core.gds alone) |
+| `make core` | draws haudo_core in Magic and runs its DRC, LVS and extraction through signoff (`make core-gds` draws it alone, and writes build/core/haudo_core.gds and the extracted netlist with merged fingers that every sign-off simulation of the core reads) |
 | `make selftest` | runs the production test mode against the real-number model in Icarus, and the reset test on the RTL and on the routed netlist |
 | `make pnr` | takes haudo_ctrl through the stock OpenROAD flow (sky130hd, slow and fast corners) into build/pnr |
 | `make range-sweep` | runs the model bench at the three corners, the model at all 1024 codes and a subset of 156 codes on transistors at tt, and writes doc/range_sweep.csv (about 6 CPU hours, 80 minutes with RANGE_JOBS=5) |

@@ -356,14 +356,27 @@ and fix.
        nfet_01v8 fingers against 25 devices in the schematic), and every
        whole-macro run evaluated them all.
      - ``make core-gds`` extracts the core flat in Magic and
-       layout/merge_fingers.tcl merges parallel fingers into one device of
-       the summed w with nf fingers, keeping every capacitor. Both
-       configurations simulate that netlist (``extracted``), and
-       tests/test_core_extract.tcl holds it to signoff's own per-finger
-       extraction (gate width, junction area and capacitance on every
-       named net). tx at tt then took 72 CPU seconds a point and the model
-       bench 3 CPU minutes (``signoff sim``, revision after 0d7add4), with
-       the same figures to 0.002 dB in Pout.
+       layout/merge_fingers.tcl merges parallel fingers into one device,
+       keeping every capacitor. Both configurations simulate that netlist
+       (``extracted``), and tests/test_core_extract.tcl holds it to
+       signoff's own per-finger extraction (gate width, junction area and
+       capacitance on every named net). The clean-clone ``.ci/run`` then
+       took 24 minutes and 106 CPU minutes in all.
+   * - The first merge, one instance of the summed w with nf fingers (w=128
+       nf=128 for each side of the pair), matched the fingers at tt to
+       0.002 dB in Pout but moved the band top at ss_cold from 2.5396 to
+       2.5354 GHz (core bench) and the lowest Pout from +3.85 to
+       +4.17 dBm.
+     - The kit scales its corner shift of the threshold with the
+       instance's w, (0.017 x 7/w + 0.983) for nfet_01v8_lvt, so a
+       w=128 instance shifts about 30% less at ss and ff than the 1 um
+       fingers that are drawn.
+     - Each merged device keeps the finger's w and takes mult and m equal
+       to the finger count, with the fingers' mean junction areas. mult
+       keeps its mismatch at that of the fingers' mean, since the kit
+       scales it with 1/sqrt(l w mult). The core bench at ss_cold then
+       read 2.5396 GHz again (``signoff sim``), and a test holds eight
+       fingers and their merge to 0.2% in drain current at ss and ff.
 
 4. Crossed corners
 ==================

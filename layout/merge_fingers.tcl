@@ -7,10 +7,13 @@
 # Magic writes every finger as a device of its own, so a whole-macro
 # transient evaluates 272 pair fingers where the schematic has two devices.
 # Parallel fingers of one model, length and finger width are merged here
-# into one instance of the summed w with nf fingers, the way the schematic
-# writes the pair. Merging into m instead would give the merged device the
-# mismatch of one finger, because the kit scales it with 1/sqrt(l w mult).
-# Every capacitor is kept as extracted.
+# into one instance of the finger's own w with mult and m set to their
+# count, the form the kit's own symbols write. The kit's corner shift of
+# the threshold scales with the instance's w, so an instance of the summed
+# w would shift about 30% less at ss and ff than the drawn 1 um fingers.
+# Its mismatch scales with 1/sqrt(l w mult), so mult keeps the merged
+# device's spread at that of the fingers' mean. Junction areas and
+# perimeters are the fingers' mean, and every capacitor is kept.
 
 namespace eval merge {}
 
@@ -137,7 +140,7 @@ proc merge::fingers {devices} {
         }
         set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
         if {[dict exists $params m] && [dict get $params m] != 1} {
-            return -code error "[dict get $device name] has m, which a merge into w would lose"
+            return -code error "[dict get $device name] has m, which the merge does not take"
         }
 
         # shorted dummy
@@ -152,7 +155,8 @@ proc merge::fingers {devices} {
             lappend order $key
             dict set merged $key [dict create name [dict get $device name] \
                 nodes [list [lindex $ends 0] $gate [lindex $ends 1] $bulk] \
-                model $model l [dict get $params l] w 0.0 nf 0 ad 0.0 as 0.0 pd 0.0 ps 0.0]
+                model $model l [dict get $params l] w $finger_w count 0 \
+                ad 0.0 as 0.0 pd 0.0 ps 0.0]
         }
         set entry [dict get $merged $key]
 
@@ -165,8 +169,7 @@ proc merge::fingers {devices} {
         foreach {from to} $pairs {
             dict set entry $to [expr {[dict get $entry $to] + [dict get $params $from]}]
         }
-        dict set entry w [expr {[dict get $entry w] + [dict get $params w]}]
-        dict set entry nf [expr {[dict get $entry nf] + $nf}]
+        dict set entry count [expr {[dict get $entry count] + $nf}]
         dict set merged $key $entry
     }
     set result {}
@@ -203,9 +206,12 @@ proc merge::write {path cell ports mosfets others capacitors origin} {
     foreach device $mosfets {
         set nodes [lmap net [dict get $device nodes] {net_name $net}]
         set line "[dict get $device name] $nodes [dict get $device model]"
-        foreach key {w l nf ad as pd ps} {
-            append line " $key=[format_value [dict get $device $key]]"
+        set count [dict get $device count]
+        append line " w=[format_value [dict get $device w]] l=[format_value [dict get $device l]] nf=1"
+        foreach key {ad as pd ps} {
+            append line " $key=[format_value [expr {[dict get $device $key] / $count}]]"
         }
+        append line " mult=$count m=$count"
         lappend out $line
     }
     foreach device $others {

@@ -26,9 +26,9 @@ proc line_of {lines name} {
 }
 
 # ---------------------------------------------------------------- known netlist
-# X1 to X3 are one device of 3 fingers: X2's source area lands on the
-# merged drain, because its drain is vss. X4 is a shorted dummy and X5 a
-# finger of another width.
+# X1 to X3 are one device of 3 fingers of 1 um: X2's source area lands on
+# the merged drain, because its drain is vss. X4 is a shorted dummy and X5
+# a finger of another width.
 set out [file join $work merged.spice]
 if {[catch {merge::run [file join $root tests cases merge_flat.spice] \
         [file join $root tests cases merge_schematic.spice] cell $out} message]} {
@@ -37,8 +37,8 @@ if {[catch {merge::run [file join $root tests cases merge_flat.spice] \
     set lines [merged_lines $out]
     set problems {}
     set expect {
-        X1 {out in vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=3 ad=0.6 as=0.8 pd=6 ps=8}
-        X5 {out in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.5 as=0.5 pd=5 ps=5}
+        X1 {out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.2 as=0.266667 pd=2 ps=2.66667 mult=3 m=3}
+        X5 {out in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.5 as=0.5 pd=5 ps=5 mult=1 m=1}
         X6 {net1 out vss sky130_fd_pr__res_high_po_0p35 l=5.5}
         X7 {net1 in vss sky130_fd_pr__res_high_po_0p35 l=5.5}
         Cw1 {out vss 2.5e-15}
@@ -118,16 +118,17 @@ proc device_sums {path} {
         }
         incr transistors
         set params [dict get $device params]
+        set copies [expr {[dict exists $params m] ? [dict get $params m] : 1}]
         set key "[dict get $device model] $gate"
         if {![dict exists $width $key]} {
             dict set width $key 0.0
         }
-        dict set width $key [expr {[dict get $width $key] + [dict get $params w]}]
+        dict set width $key [expr {[dict get $width $key] + $copies * [dict get $params w]}]
         foreach {net key} [list $drain ad $source as] {
             if {![dict exists $junction $net]} {
                 dict set junction $net 0.0
             }
-            dict set junction $net [expr {[dict get $junction $net] + [dict get $params $key]}]
+            dict set junction $net [expr {[dict get $junction $net] + $copies * [dict get $params $key]}]
         }
     }
     foreach capacitor $capacitors {
@@ -181,6 +182,44 @@ if {![file exists $merged_core] || ![file exists [file join $root build core hau
     compare_named core_merge_capacitance $ref_capacitance $capacitance 1e-18
     # pair 2, plate drivers 8, bank switches 15, as in spice/haudo_core.spice
     result core_merge_devices [expr {$count == 25}] "$count transistors after the merge"
+}
+
+# ---------------------------------------------------------------- kit corner
+# Eight drawn fingers against their merge at a V_GS of 0.75 V, at ss and
+# -40 C and at ff and 85 C, under the kit's start-up settings. An instance
+# of the summed w (w=8 nf=8) reads 37% high at ss and 9% low at ff here,
+# because the kit scales its corner shift of the threshold with the
+# instance's w.
+set init [file join $work init]
+file mkdir $init
+write_file [file join $init .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+set merged_corner [file join $work merged_corner.spice]
+if {![info exists env(PDK_ROOT)]} {
+    result merge_kit_corner 0 "PDK_ROOT is not set"
+} elseif {[catch {merge::run [file join $root tests cases merge_corner_flat.spice] \
+        [file join $root tests cases merge_corner_schematic.spice] merged $merged_corner} message]} {
+    result merge_kit_corner 0 $message
+} else {
+    set env(SPICE_USERINIT_DIR) $init
+    foreach {corner temp} {ss -40 ff 85} {
+        set name merge_kit_corner_$corner
+        set deck [string map [list PDK $env(PDK_ROOT) CORNER $corner TEMP $temp \
+            FLAT [file join $root tests cases merge_corner_flat.spice] MERGED $merged_corner] \
+            [read_file [file join $root tests cases merge_corner.sp]]]
+        write_file [file join $work $name.sp] $deck
+        if {[catch {run_ngspice [file join $work $name.sp]} figures]} {
+            result $name 0 $figures
+            continue
+        }
+        if {![dict exists $figures id_fingers_ua] || ![dict exists $figures id_merged_ua]} {
+            result $name 0 "no drain current printed"
+            continue
+        }
+        set fingers [dict get $figures id_fingers_ua]
+        set merged [dict get $figures id_merged_ua]
+        result $name [expr {$fingers > 1 && abs($merged / $fingers - 1) < 0.002}] \
+            "merged $merged uA against $fingers uA of the fingers"
+    }
 }
 
 finish

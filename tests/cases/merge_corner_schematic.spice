@@ -1,0 +1,3 @@
+* merge_corner_schematic.spice  Port order of the merged fingers
+.subckt merged d g s b
+.ends merged

@@ -21,7 +21,8 @@ divided by 32 on DIVOUT.
 
 The pair, the coarse bank and the bank's plate drivers form haudo_core, the
 drawn core. It is laid out by layout/haudo_core.tcl in Magic from the kit's
-device generators and is simulated from its extraction in every bench. The
+device generators and is simulated from its extraction in every bench, with
+parallel fingers merged by layout/merge_fingers.tcl. The
 transformer, the fine bank, the bias, the buffer, the prescaler and the
 decoupling are still schematics with estimated wire loads.
 
@@ -152,24 +153,20 @@ the least and greatest only). The source says whether a figure comes from
 transistors with the drawn core extracted (every other block from its
 schematic with estimated wire loads), from a block bench, from the model
 or from the logic. All figures come from the clean-clone `.ci/run` of
-revision c81174b, in which 162 project test cases passed and none failed
-and the spec check of `signoff run signoff/haudo.toml` met all 36 of its
-items. That run's fault checks and the drawn core's own configuration had
-not finished when the table was made.
+revision 845ba34, in which 181 project test cases passed and none failed,
+and both sign-off configurations ended in SIGNOFF PASS with every planted
+fault caught.
 
 .. include:: datasheet_rows.rst
-
-The drawn core's own row (signoff/haudo_core.toml) reads "not in this
-run" because that configuration had not finished when the table was made.
-In the clean-clone run of 1848bd6, with the same core, layout and core
-bench, it read 2.5396 GHz at ss_cold.
 
 At the typical corner the macro settles on code (6,28) for 2.4397 GHz
 with +5.40 dBm out, 32.5% drain efficiency and 11.35 mW from both
 supplies (tx, the same run). The VPA centre tap ripples by 16.5 mV peak to
-peak there. The eight tt mismatch samples draw 9.71 to 11.65 mW and give
-HD2 of -63.8 dBc at worst. Output power is lowest at the slow process and
-85 C, +3.85 dBm with 25.1% drain efficiency.
+peak there. The eight tt mismatch samples draw 10.94 to 12.20 mW and give
+HD2 of -67.6 dBc at worst. Sample 5 is above the 12 mW that the
+specification sets at the typical point, which the total-power row judges
+without mismatch, so it stands in signoff/pending. Output power is lowest
+at the slow process and 85 C, +3.85 dBm with 25.1% drain efficiency.
 
 The real-number model (model/haudo_rf_model.sv) solves the transformer
 network for the zero-phase frequency of Z31 with C1 = C_fixed +
@@ -198,7 +195,7 @@ corner are listed below (model bench, the same run).
      - 2.37991 / 2.37950
      - 26.7
    * - ss_cold
-     - 228.12
+     - 228.08
      - 377.55
      - 0.925
      - 0.938

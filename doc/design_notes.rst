@@ -360,8 +360,9 @@ and fix.
        keeping every capacitor. Both configurations simulate that netlist
        (``extracted``), and tests/test_core_extract.tcl holds it to
        signoff's own per-finger extraction (gate width, junction area and
-       capacitance on every named net). The clean-clone ``.ci/run`` then
-       took 24 minutes and 106 CPU minutes in all.
+       capacitance on every named net). The clean-clone ``.ci/run`` of
+       845ba34 then took 24.1 minutes and 104 CPU minutes in all, every
+       fault included.
    * - The first merge, one instance of the summed w with nf fingers (w=128
        nf=128 for each side of the pair), matched the fingers at tt to
        0.002 dB in Pout but moved the band top at ss_cold from 2.5396 to

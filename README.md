@@ -35,14 +35,13 @@ The table below lists every row of the specification and of the
 project's own checks with its limit, the least, typical (tt, 27 C) and
 greatest figure over the corners and points that were run, where the
 worst one lies and where the figure comes from. haudo_core is drawn, and
-every transistor figure comes from its extracted netlist, with every other
-block simulated from its schematic and estimated wire loads. All figures
-come from the clean-clone `.ci/run` of revision c81174b, in which 162
-project test cases passed and none failed and the spec check of `signoff
-run signoff/haudo.toml` met all 36 of its items. That run's fault checks
-and the drawn core's own configuration had not finished when the table
-was made. The datasheet, doc/datasheet.rst,
-carries the same table (made by doc/datasheet_rows.tcl).
+every transistor figure comes from its extracted netlist with parallel
+fingers merged, with every other block simulated from its schematic and
+estimated wire loads. All figures come from the clean-clone `.ci/run` of
+revision 845ba34, in which 181 project test cases passed and none failed,
+and both sign-off configurations ended in SIGNOFF PASS with every planted
+fault caught. The datasheet, doc/datasheet.rst, carries the same table
+(made by doc/datasheet_rows.tcl).
 
 | Row | Limit | Min | Typ | Max | Worst at | Source |
 |---|---|---|---|---|---|---|
@@ -51,19 +50,19 @@ carries the same table (made by doc/datasheet_rows.tcl).
 | Drain efficiency at 2.44 GHz, VPA 0.7 V | at least 15 % | 25.094 | - | 38.563 | ss_cold temp=85 vpa=0.7 | transistors, core extracted |
 | Total supply power, VPA 0.7 V | at most 12 mW | 11.346 | 11.346 | 11.346 | tt vpa=0.7 | transistors, core extracted |
 | Oscillator cycles per prescaler output cycle, whole macro | at least 31.9, at most 32.1 | 31.999 | - | 32.002 | ff_hot temp=-40 vpa=0.7 | transistors, core extracted |
-| Second harmonic at the output, mismatch samples | at most -30 dBc | -79.706 | - | -63.794 | tt sample 3 | transistors, core extracted |
+| Second harmonic at the output, mismatch samples | at most -30 dBc | -78.237 | - | -67.589 | tt sample 2 | transistors, core extracted |
 | Lowest frequency of the four extreme bank codes | at most 2.400 GHz | 2.0589 | 2.1785 | 2.3094 | ff_hot | transistors, core extracted |
 | Highest frequency of the four extreme bank codes | at least 2.485 GHz | 2.5387 | 2.6613 | 2.7891 | ss_cold | transistors, core extracted |
-| Smallest fine step over every coarse code | at least 0.3 MHz | 0.5729 | 0.62243 | 0.66443 | ff_hot | model on extracted transistors |
+| Smallest fine step over every coarse code | at least 0.3 MHz | 0.5729 | 0.62243 | 0.66429 | ff_hot | model on extracted transistors |
 | Largest fine step over every coarse code | at most 3.0 MHz | 0.85612 | 0.94667 | 0.99735 | ss_cold | model on extracted transistors |
 | Fine steps that lower the code's frequency order | at most 0 | 0 | 0 | 0 | every point | model on extracted transistors |
-| Fine span over the largest coarse step | at least 1.0 | 1.0647 | 1.1555 | 1.2683 | ff_hot | model on extracted transistors |
-| Model against transistors, frequency at mid code | at most 0.2 % | 0.0054187 | 0.017186 | 0.04513 | ss_cold | model on extracted transistors |
-| Enable to 90% of final output amplitude | at most 200 ns | 16.011 | 23.213 | 44.662 | ss_cold | transistors, core extracted |
+| Fine span over the largest coarse step | at least 1.0 | 1.0647 | 1.1555 | 1.2682 | ff_hot | model on extracted transistors |
+| Model against transistors, frequency at mid code | at most 0.2 % | 0.0054187 | 0.017186 | 0.045201 | ss_cold | model on extracted transistors |
+| Enable to 90% of final output amplitude | at most 200 ns | 15.85 | 23.483 | 43.575 | ss_cold | transistors, core extracted |
 | Frequency after start-up, lower tank mode | at least 2.0 GHz, at most 3.0 GHz | 2.5398 | 2.6613 | 2.7891 | ff_hot | transistors, core extracted |
 | Phase margin of the self-biased buffer loop | at least 45 deg | 79.718 | 89.536 | 95.524 | ss_cold | buffer block, schematic |
 | Enable to settled buffer self-bias | at most 200 ns | 9.8361 | 13.525 | 14.818 | ss_cold | buffer block, schematic |
-| Power-down current from both supplies | at most 10 uA | 1.1601 | - | 1.1601 | ff_hot | transistors, core extracted |
+| Power-down current from both supplies | at most 10 uA | 1.1597 | - | 1.1597 | ff_hot | transistors, core extracted |
 | Failed checks of the test-mode bench against the model | at most 0 | 0 | 0 | 0 | tt | RTL and routed netlist, Icarus |
 | Outputs unknown after reset, gate-level netlist in Icarus | at most 0 | 0 | 0 | 0 | tt | RTL and routed netlist, Icarus |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 4.1902 | 4.1902 | 4.1902 | tt | routed logic, OpenSTA |
@@ -84,18 +83,15 @@ carries the same table (made by doc/datasheet_rows.tcl).
 | Mirror gate released from VSS and VGB from VDD at EN: VGB within 1% of final, trim code 0 | at most 200 ns | 58.728 | 62.009 | 62.009 | tt | bias block, core extracted |
 | VPA ring-back after a 12 mA load step, as a share of the dip | at most 10 % | 4.9836 | 4.9836 | 6.2826 | ss_cold | bias block, core extracted |
 | Failed checks of the production test against the model, parameters from this corner's transistors | at most 0 | 0 | 0 | 0 | every point | model on extracted transistors |
-| Oscillation frequency at bank code (0,0), the top of the band, with the drawn core extracted | at least 2.485 GHz | not in this run | - | - | - | core alone, extracted |
-
-The drawn core's own row (signoff/haudo_core.toml) reads "not in this
-run" because that configuration had not finished when the table was made.
-In the clean-clone run of 1848bd6, with the same core, layout and core
-bench, it read 2.5396 GHz at ss_cold.
+| Oscillation frequency at bank code (0,0), the top of the band, with the drawn core extracted | at least 2.485 GHz | 2.5396 | 2.6611 | 2.7888 | ss_cold | core alone, extracted |
 
 At tt the macro settles on code (6,28) for 2.4397 GHz with +5.40 dBm,
 32.5% drain efficiency and 11.35 mW, and the eight tt mismatch samples
-draw 9.71 to 11.65 mW (tx). The bias trim spans 0.59 to 1.65 times its
-code-4 current with no reversal, VGB settles in 62 to 67 ns against
-100 ns, and VPA rings back 6.3% at most (bias). From three forced states
+draw 10.94 to 12.20 mW (tx). Sample 5 is above the 12 mW that the
+specification sets at the typical point, which the total-power row
+judges without mismatch, so it stands in signoff/pending. The bias trim
+spans 0.59 to 1.65 times its code-4 current with no reversal, VGB settles
+in 62 to 67 ns against 100 ns, and VPA rings back 6.3% at most (bias). From three forced states
 VGB settles within 75 ns against 200 ns (bias_start). The tank has no
 unwanted zero-phase frequency up to 10 GHz at any corner (tank). The
 power-down current at ff_hot is 0.73 uA from the analog blocks and
@@ -109,8 +105,8 @@ range sweep at tt the model stays within 0.069% of the transistors
 The drawn core measures 99.4 um by 107.2 um (10654 um2) and its extraction
 holds 1281.5 fF of wiring capacitance (`make core`, which passes DRC, LVS
 and extraction). The routed logic holds 772 cells in 7886 um2 of cell
-area on a die of 23118 um2. The items still open stand in signoff/pending,
-so the run ends in SIGNOFF OPEN.
+area on a die of 23118 um2. The project's own open items stand in
+signoff/pending, which CI prints.
 
 ## Use
 
@@ -150,30 +146,31 @@ machine's image carries. .ci/run installs the Debian packages it uses.
 
 ## Simulation speed
 
-One run of the whole macro (about 220 MOSFETs and the extracted core, the
-logic in d_cosim, 5 ps largest step, KLU) took 1.9 to 2.6 s of CPU per
-simulated ns when eight runs shared the eight cores in the clean-clone runs
-of the last revisions, and 4.5 to 5 s in those of this revision; the CPU
-time of the same runs moves that much from one run to the next on this
-machine. A tx point is one or more starts from EN of 110 ns (160 ns at the
-slow process, or when a run is still settling at 80 ns). `make test`
-prints the wall and CPU time of each configuration and each bench.
+Magic's extraction holds every finger of the drawn core as a device of
+its own, 368 transistors where the schematic has 25. `make core-gds`
+therefore extracts the core flat and merges parallel fingers into one
+device each, with the finger's own width and mult and m set to the finger
+count (layout/merge_fingers.tcl), and both configurations simulate that
+netlist. One whole-macro run (about 220 MOSFETs besides the core, the
+logic in d_cosim, 5 ps largest step, KLU) then takes about 0.65 s of CPU
+per simulated ns when it runs alone (a tx point at tt, 72 CPU seconds in
+`signoff sim`) and about 1 s when eight runs share the eight cores.
+tests/test_core_extract.tcl holds the merged netlist to signoff's own
+per-finger extraction. `make test` prints the wall and CPU time of each
+configuration and each bench.
 
-In the clean-clone `.ci/run` of revision c81174b, `make pnr` took 6.0
-minutes (8.7 CPU minutes) and the spec check of signoff/haudo.toml took
-60.5 minutes on 8 cores, about 434 CPU minutes by the run folders' times
-(tx 180, range 72, model 59, stress 49, startup 38, pnoise 10, powerdown 8,
-the others under 6 each), before its fault runs and the core's
-configuration. That is far over the 30 minutes aimed at, and over the 200
-CPU minutes that would let a 2-core machine finish inside CI's 120
-minutes. The two sign-off configurations now run side by side, so the
-drawn core's checks fit in beside the macro's fault runs, which keep only
-three cores busy. The planted fine-unit fault, which reruns the model
-bench at three corners two cores at a time (about 40 minutes of wall time
-in that run), runs only with `signoff run --release`, so that `.ci/run`
-stays inside CI's 120 minutes; it stands in signoff/pending.
+In the clean-clone `.ci/run` of revision 845ba34 on 8 cores, the whole
+run took 24.1 minutes and 104 CPU minutes, within the 200 CPU minutes
+that let a 2-core machine finish inside CI's 120 minutes. `make pnr` took
+4.9 minutes (7.1 CPU minutes). The two sign-off configurations ran side by
+side for 17.9 minutes and 95.6 CPU minutes, faults included. The spec
+runs of signoff/haudo.toml took, in CPU minutes by the run folders' times,
+tx 42.5, model 26.5, range 12.5, stress 10.7, startup 6.0, powerdown 3.8,
+pnoise 1.5 and the others under 1.2 each, and the drawn core's bench 7.3.
+Every planted fault runs in CI, the fine-unit fault's three model-bench
+runs among them.
 
-The cuts made so far are these. The benches that measure the settled
+The other cuts are these. The benches that measure the settled
 oscillation start it with charge kicks instead of the antenna's thermal
 noise (23% fewer time points). The tx window is 60 carrier periods instead
 of 100 (13% less per run at tt). The model bench carries every transistor
@@ -182,6 +179,4 @@ power-down bench runs the routed logic as a process of its own (6 minutes
 at ff_hot instead of over 20). A 10 ps largest step instead of 5 ps was
 tried on a tx run at tt and took 41% less CPU, but moved the carrier by
 0.15% (2.3977 against 2.40135 GHz), more than the tx search's tolerance,
-so the step stayed at 5 ps. The next cut would be a code search inside
-one transient (ngspice's stop, alter and resume), which would spare the
-second start from EN of about half of the tx points.
+so the step stayed at 5 ps.

@@ -183,6 +183,9 @@ proc merge::fingers {devices} {
 proc merge::net_name {net} {
     variable renamed
     if {[regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+        if {[regexp {^net[0-9]+$} $net]} {
+            return -code error "net $net clashes with the names given to inner nets"
+        }
         return $net
     }
     if {![dict exists $renamed $net]} {
@@ -222,12 +225,18 @@ proc merge::write {path cell ports mosfets others capacitors origin} {
         }
         lappend out $line
     }
-    set index 0
+    # Magic writes its capacitors in no fixed order; sorted by their nets,
+    # the same layout gives the same netlist
+    set sorted {}
     foreach capacitor $capacitors {
         lassign $capacitor a b value
-        if {$value == 0 || $a eq $b} {
-            continue
+        if {$value != 0 && $a ne $b} {
+            lappend sorted [list {*}[lsort [list $a $b]] $value]
         }
+    }
+    set index 0
+    foreach capacitor [lsort -index 0 [lsort -index 1 [lsort -real -index 2 $sorted]]] {
+        lassign $capacitor a b value
         lappend out "Cw[incr index] [net_name $a] [net_name $b] [format_value $value]"
     }
     lappend out ".ends $cell"

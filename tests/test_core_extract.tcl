@@ -41,8 +41,8 @@ if {[catch {merge::run [file join $root tests cases merge_flat.spice] \
         X5 {out in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.5 as=0.5 pd=5 ps=5 mult=1 m=1}
         X6 {net1 out vss sky130_fd_pr__res_high_po_0p35 l=5.5}
         X7 {net1 in vss sky130_fd_pr__res_high_po_0p35 l=5.5}
-        Cw1 {out vss 2.5e-15}
-        Cw2 {net1 vss 1.25e-16}
+        Cw1 {net1 vss 1.25e-16}
+        Cw2 {out vss 2.5e-15}
     }
     foreach {name text} $expect {
         set line [line_of $lines $name]
@@ -74,6 +74,7 @@ foreach {name from to} {
     merge_three_nodes    {X5 out in vss vss} {X5 out in vss}
     merge_multiplier     {w=2 l=0.15} {w=2 l=0.15 m=2}
     merge_no_subckt      {.subckt cell_flat} {}
+    merge_name_clash     {C0 out vss 2.5f} {C0 net1 vss 2.5f}
 } {
     if {[string first $from $good] < 0} {
         result $name 0 "the case text '$from' is not in merge_flat.spice"

@@ -153,7 +153,7 @@ the least and greatest only). The source says whether a figure comes from
 transistors with the drawn core extracted (every other block from its
 schematic with estimated wire loads), from a block bench, from the model
 or from the logic. All figures come from the clean-clone `.ci/run` of
-revision 845ba34, in which 181 project test cases passed and none failed,
+revision d0d9934, in which 182 project test cases passed and none failed,
 and both sign-off configurations ended in SIGNOFF PASS with every planted
 fault caught.
 

@@ -361,7 +361,7 @@ and fix.
        (``extracted``), and tests/test_core_extract.tcl holds it to
        signoff's own per-finger extraction (gate width, junction area and
        capacitance on every named net). The clean-clone ``.ci/run`` of
-       845ba34 then took 24.1 minutes and 104 CPU minutes in all, every
+       d0d9934 then took 21.5 minutes and 92 CPU minutes in all, every
        fault included.
    * - The first merge, one instance of the summed w with nf fingers (w=128
        nf=128 for each side of the pair), matched the fingers at tt to

@@ -38,7 +38,7 @@ worst one lies and where the figure comes from. haudo_core is drawn, and
 every transistor figure comes from its extracted netlist with parallel
 fingers merged, with every other block simulated from its schematic and
 estimated wire loads. All figures come from the clean-clone `.ci/run` of
-revision 845ba34, in which 181 project test cases passed and none failed,
+revision d0d9934, in which 182 project test cases passed and none failed,
 and both sign-off configurations ended in SIGNOFF PASS with every planted
 fault caught. The datasheet, doc/datasheet.rst, carries the same table
 (made by doc/datasheet_rows.tcl).
@@ -159,14 +159,14 @@ tests/test_core_extract.tcl holds the merged netlist to signoff's own
 per-finger extraction. `make test` prints the wall and CPU time of each
 configuration and each bench.
 
-In the clean-clone `.ci/run` of revision 845ba34 on 8 cores, the whole
-run took 24.1 minutes and 104 CPU minutes, within the 200 CPU minutes
+In the clean-clone `.ci/run` of revision d0d9934 on 8 cores, the whole
+run took 21.5 minutes and 92 CPU minutes, within the 200 CPU minutes
 that let a 2-core machine finish inside CI's 120 minutes. `make pnr` took
-4.9 minutes (7.1 CPU minutes). The two sign-off configurations ran side by
-side for 17.9 minutes and 95.6 CPU minutes, faults included. The spec
+4.2 minutes (6.1 CPU minutes). The two sign-off configurations ran side by
+side for 16.2 minutes and 84.5 CPU minutes, faults included. The spec
 runs of signoff/haudo.toml took, in CPU minutes by the run folders' times,
-tx 42.5, model 26.5, range 12.5, stress 10.7, startup 6.0, powerdown 3.8,
-pnoise 1.5 and the others under 1.2 each, and the drawn core's bench 7.3.
+tx 34.2, model 25.4, range 12.0, stress 8.7, startup 5.5, powerdown 3.0,
+pnoise 1.5 and the others under 1 each, and the drawn core's bench 5.4.
 Every planted fault runs in CI, the fine-unit fault's three model-bench
 runs among them.
 

@@ -100,7 +100,7 @@ agrees with the transistors at (8,32) within 0.005 to 0.045% over the
 corners, its fine step runs from 0.57 to 1.00 MHz, and the production
 test passes on the model at every corner (model). On the 156 codes of the
 range sweep at tt the model stays within 0.069% of the transistors
-(doc/range_sweep.csv).
+(doc/range_sweep.csv, `make range-sweep` on revision 3e88c9c).
 
 The drawn core measures 99.4 um by 107.2 um (10654 um2) and its extraction
 holds 1281.5 fF of wiring capacitance (`make core`, which passes DRC, LVS
@@ -119,7 +119,7 @@ Two commands set everything up on a fresh machine of this kind:
 | `make core` | draws haudo_core in Magic and runs its DRC, LVS and extraction through signoff (`make core-gds` draws it alone, and writes build/core/haudo_core.gds and the extracted netlist with merged fingers that every sign-off simulation of the core reads) |
 | `make selftest` | runs the production test mode against the real-number model in Icarus, and the reset test on the RTL and on the routed netlist |
 | `make pnr` | takes haudo_ctrl through the stock OpenROAD flow (sky130hd, slow and fast corners) into build/pnr |
-| `make range-sweep` | runs the model bench at the three corners, the model at all 1024 codes and a subset of 156 codes on transistors at tt, and writes doc/range_sweep.csv (about 6 CPU hours, 80 minutes with RANGE_JOBS=5) |
+| `make range-sweep` | runs the model bench at the three corners, the model at all 1024 codes and a subset of 156 codes on transistors at tt, and writes doc/range_sweep.csv (about 1 CPU hour, 11 minutes on 8 cores) |
 | `make tank` | loop gain of the tank with the loop broken, at the extreme codes |
 | `make plots` | remakes the datasheet plots in doc/plots (needs Debian's gnuplot-nox) |
 

@@ -101,6 +101,12 @@ result merge_lost_port $status "a port that reaches no device merged without an 
 # The merged netlist against Magic's own per-finger extraction through
 # signoff: the same gate width on every gate net, the same junction area
 # and the same capacitance on every named net.
+proc add_to {name key value} {
+    upvar 1 $name table
+    set sum [expr {[dict exists $table $key] ? [dict get $table $key] : 0.0}]
+    dict set table $key [expr {$sum + $value}]
+}
+
 # signoff ties floating metal pieces to ground through 1e15 ohm
 proc device_sums {path} {
     set lines [lsearch -all -inline -not -regexp [merge::read_lines $path] {^Rfloat}]
@@ -120,25 +126,15 @@ proc device_sums {path} {
         incr transistors
         set params [dict get $device params]
         set copies [expr {[dict exists $params m] ? [dict get $params m] : 1}]
-        set key "[dict get $device model] $gate"
-        if {![dict exists $width $key]} {
-            dict set width $key 0.0
-        }
-        dict set width $key [expr {[dict get $width $key] + $copies * [dict get $params w]}]
+        add_to width "[dict get $device model] $gate" [expr {$copies * [dict get $params w]}]
         foreach {net key} [list $drain ad $source as] {
-            if {![dict exists $junction $net]} {
-                dict set junction $net 0.0
-            }
-            dict set junction $net [expr {[dict get $junction $net] + $copies * [dict get $params $key]}]
+            add_to junction $net [expr {$copies * [dict get $params $key]}]
         }
     }
     foreach capacitor $capacitors {
         lassign $capacitor a b value
         foreach net [lsort -unique [list $a $b]] {
-            if {![dict exists $capacitance $net]} {
-                dict set capacitance $net 0.0
-            }
-            dict set capacitance $net [expr {[dict get $capacitance $net] + $value}]
+            add_to capacitance $net $value
         }
     }
     return [list $width $junction $capacitance $transistors]

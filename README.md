@@ -152,9 +152,10 @@ therefore extracts the core flat and merges parallel fingers into one
 device each, with the finger's own width and mult and m set to the finger
 count (layout/merge_fingers.tcl), and both configurations simulate that
 netlist. One whole-macro run (about 220 MOSFETs besides the core, the
-logic in d_cosim, 5 ps largest step, KLU) then takes about 0.65 s of CPU
-per simulated ns when it runs alone (a tx point at tt, 72 CPU seconds in
-`signoff sim`) and about 1 s when eight runs share the eight cores.
+logic in d_cosim, 5 ps largest step, KLU) then takes about 0.8 s of CPU
+per simulated ns when it runs alone (the tx point of `make sim` at tt,
+110 ns in 88 seconds on revision 5222cfd) and about 1 s when eight runs
+share the eight cores.
 tests/test_core_extract.tcl holds the merged netlist to signoff's own
 per-finger extraction. `make test` prints the wall and CPU time of each
 configuration and each bench.

@@ -13,7 +13,7 @@ corner_ss := ss_cold
 corner_ff := ff_hot
 signoff_corner = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 
-.PHONY: all rtl sim tank test plots core core-gds selftest pnr range-sweep clean
+.PHONY: all rtl sim tank test plots core core-gds bias-gds selftest pnr range-sweep clean
 
 all: rtl
 
@@ -26,16 +26,16 @@ build/rtl/haudo_ctrl.vvp: rtl/haudo_ctrl.sv bench/haudo_ctrl_cosim.sv
 
 # ---------------------------------------------------------------- simulation
 # whole macro, tx bench, one point
-sim: rtl core-gds
+sim: rtl core-gds bias-gds
 	signoff sim $(SIGNOFF_CONFIG) tx --corner $(signoff_corner) \
 	  --at temp=$(TEMP) --at vpa=$(VPA) --samples 0
 
 # loop gain of the tank at the extreme codes, one corner
-tank: core-gds
+tank: core-gds bias-gds
 	signoff sim $(SIGNOFF_CONFIG) tank --corner $(signoff_corner)
 
 # ---------------------------------------------------------------- tests
-test: rtl core-gds pnr
+test: rtl core-gds bias-gds pnr
 	tclsh tests/run.tcl
 
 # ---------------------------------------------------------------- drawn core
@@ -58,6 +58,23 @@ core-gds:
 
 core: core-gds
 	signoff run signoff/haudo_core.toml --only drc,lvs,pex
+
+# ---------------------------------------------------------------- drawn bias
+# The same steps for the gate bias. The merge names each merged device
+# after its schematic device where exactly one matches, so that benches
+# probe the replica as xbias.xmrep.
+bias-gds:
+	rm -f build/bias/haudo_bias.gds build/bias/haudo_bias_flat.spice \
+	  build/bias/haudo_bias_merged.spice
+	mkdir -p build/bias
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/haudo_bias.tcl \
+	  </dev/null >build/bias/draw.log 2>&1
+	test -s build/bias/haudo_bias.gds || { tail -20 build/bias/draw.log >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/haudo_bias_extract.tcl \
+	  </dev/null >build/bias/extract.log 2>&1
+	test -s build/bias/haudo_bias_flat.spice || { tail -20 build/bias/extract.log >&2; exit 1; }
+	tclsh layout/merge_fingers.tcl build/bias/haudo_bias_flat.spice \
+	  spice/haudo_bias.spice haudo_bias build/bias/haudo_bias_merged.spice
 
 # ---------------------------------------------------------------- production test
 selftest: rtl pnr
@@ -100,7 +117,7 @@ build/pnr/haudo_ctrl.spice: build/pnr/haudo_ctrl_final.v flow/spice_netlist.tcl
 # subset of codes on transistors at tt, RANGE_JOBS transient runs at once
 RANGE_JOBS ?= 8
 
-range-sweep: rtl core-gds
+range-sweep: rtl core-gds bias-gds
 	tclsh bench/range_sweep.tcl -j $(RANGE_JOBS)
 
 clean:
@@ -110,7 +127,7 @@ clean:
 # make_plots.tcl runs the schematic at tt, vpa_sweep.tcl the tx bench at
 # three corners and three VPA values (about 90 CPU minutes), range_plot.tcl
 # reads doc/range_sweep.csv (make range-sweep)
-plots: rtl core-gds
+plots: rtl core-gds bias-gds
 	tclsh doc/plots/make_plots.tcl
 	tclsh doc/plots/vpa_sweep.tcl
 	tclsh doc/plots/range_plot.tcl

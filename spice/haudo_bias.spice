@@ -40,7 +40,7 @@ XMpb   pg      pg     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=1.25 nf=1  
 XMrd1  vss     vss    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58  ps=1.58
 XMrep  vgb     vgb    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 nf=1  ad=0.165 as=0.20125 pd=1.33 ps=1.6525 mult=8 m=8
 XMrd2  vss     vss    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58  ps=1.58
-XRx    vx      vgb    vss  sky130_fd_pr__res_high_po w=5.73 l=10.385
+XRx    vx      vgb    vss  sky130_fd_pr__res_high_po w=5.73 l=10.39
 XMc    pg      vx     nk   vss  sky130_fd_pr__nfet_01v8_lvt w=16   l=0.15 nf=16 ad=2.32  as=2.475 pd=20.64 ps=22.0
 XMk    nk      vgb    src  vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=8  ad=1.16  as=1.305 pd=10.32 ps=11.61
 
@@ -51,29 +51,30 @@ XMk    nk      vgb    src  vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=8  
 * its segment. The MSB carries 5 units, so that code 0 reaches 0.6 of the
 * code 4 current. Units of 2.37 um hold the pair's current at tt with the
 * short mirror, whose output rises with its drain voltage.
-* The units are drawn 1.41 um wide, a width the kit draws, and 3.785 um
-* long for the resistance of the 1 by 2.37 um units they replace; the half
-* unit likewise. The row's two dummy segments end on vss, and LVS drops them.
-XRf1   src     sf1    vss  sky130_fd_pr__res_high_po w=1.41 l=3.785
-XRf2   sf1     sf2    vss  sky130_fd_pr__res_high_po w=1.41 l=3.785
-XRf3   sf2     sf3    vss  sky130_fd_pr__res_high_po w=1.41 l=3.785
-XRf4   sf3     sf4    vss  sky130_fd_pr__res_high_po w=1.41 l=3.785
-XRf5   sf4     sf5    vss  sky130_fd_pr__res_high_po w=1.41 l=3.785
-XRf6   sf5     sf6    vss  sky130_fd_pr__res_high_po w=1.41 l=3.785
-XRfh   sf6     mid2   vss  sky130_fd_pr__res_high_po w=1.41 l=2.115
+* The units are drawn 1.41 um wide, a width the kit draws, and 3.79 um
+* long, which keeps the resistance of the 1 by 2.37 um units.
+* The half unit is scaled alike. The row's two dummy segments end on vss,
+* and LVS drops them.
+XRf1   src     sf1    vss  sky130_fd_pr__res_high_po w=1.41 l=3.79
+XRf2   sf1     sf2    vss  sky130_fd_pr__res_high_po w=1.41 l=3.79
+XRf3   sf2     sf3    vss  sky130_fd_pr__res_high_po w=1.41 l=3.79
+XRf4   sf3     sf4    vss  sky130_fd_pr__res_high_po w=1.41 l=3.79
+XRf5   sf4     sf5    vss  sky130_fd_pr__res_high_po w=1.41 l=3.79
+XRf6   sf5     sf6    vss  sky130_fd_pr__res_high_po w=1.41 l=3.79
+XRfh   sf6     mid2   vss  sky130_fd_pr__res_high_po w=1.41 l=2.12
 
-XR2a   mid2    s2a    vss  sky130_fd_pr__res_high_po w=1.41 l=3.785
-XR2b   s2a     s2b    vss  sky130_fd_pr__res_high_po w=1.41 l=3.785
-XR2c   s2b     s2c    vss  sky130_fd_pr__res_high_po w=1.41 l=3.785
-XR2d   s2c     s2d    vss  sky130_fd_pr__res_high_po w=1.41 l=3.785
-XR2e   s2d     mid1   vss  sky130_fd_pr__res_high_po w=1.41 l=3.785
+XR2a   mid2    s2a    vss  sky130_fd_pr__res_high_po w=1.41 l=3.79
+XR2b   s2a     s2b    vss  sky130_fd_pr__res_high_po w=1.41 l=3.79
+XR2c   s2b     s2c    vss  sky130_fd_pr__res_high_po w=1.41 l=3.79
+XR2d   s2c     s2d    vss  sky130_fd_pr__res_high_po w=1.41 l=3.79
+XR2e   s2d     mid1   vss  sky130_fd_pr__res_high_po w=1.41 l=3.79
 XMsw2  mid2    trim2  mid1 vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-XR1a   mid1    s1a    vss  sky130_fd_pr__res_high_po w=1.41 l=3.785
-XR1b   s1a     mid0   vss  sky130_fd_pr__res_high_po w=1.41 l=3.785
+XR1a   mid1    s1a    vss  sky130_fd_pr__res_high_po w=1.41 l=3.79
+XR1b   s1a     mid0   vss  sky130_fd_pr__res_high_po w=1.41 l=3.79
 XMsw1  mid1    trim1  mid0 vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-XR0a   mid0    vss    vss  sky130_fd_pr__res_high_po w=1.41 l=3.785
+XR0a   mid0    vss    vss  sky130_fd_pr__res_high_po w=1.41 l=3.79
 XMsw0  mid0    trim0  vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ----------------------------------------------------------------------------
@@ -110,15 +111,15 @@ XCg2   vgb     vss    sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 * plate charge into it, against some 5 pF of plates, so the string runs at
 * about 28 uA for 3.4 kohm and a recovery of about 20 ns. EN switches the
 * string off, and vpl then rests at vss.
-* The string is drawn 0.69 um wide and 7.965 um long, the resistance of the
-* 1 by 12 um segments it replaces.
+* The string is drawn 0.69 um wide and 7.97 um long, which keeps the
+* resistance of the 1 by 12 um segments.
 XMpl   pltop   en     vpa  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRl1a  pltop   sl1    vss  sky130_fd_pr__res_high_po w=0.69 l=7.965
-XRl1b  sl1     sl2    vss  sky130_fd_pr__res_high_po w=0.69 l=7.965
-XRl1c  sl2     sl3    vss  sky130_fd_pr__res_high_po w=0.69 l=7.965
-XRl1d  sl3     sl4    vss  sky130_fd_pr__res_high_po w=0.69 l=7.965
-XRl1e  sl4     vpl    vss  sky130_fd_pr__res_high_po w=0.69 l=7.965
-XRl2   vpl     vss    vss  sky130_fd_pr__res_high_po w=0.69 l=7.965
+XRl1a  pltop   sl1    vss  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRl1b  sl1     sl2    vss  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRl1c  sl2     sl3    vss  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRl1d  sl3     sl4    vss  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRl1e  sl4     vpl    vss  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRl2   vpl     vss    vss  sky130_fd_pr__res_high_po w=0.69 l=7.97
 XCl    vpl     vss    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .ends haudo_bias

@@ -246,10 +246,87 @@ proc merge::write {path cell ports mosfets others capacitors origin} {
     file rename -force $path.part $path
 }
 
+# ---------------------------------------------------------------- schematic names
+# The transistors written directly in CELL's .subckt, as lists of their
+# match key (model, l, finger w, gate, bulk, drain and source in order)
+# and name. Subcircuit instances and other devices are left out.
+proc merge::schematic_mosfets {path cell} {
+    set result {}
+    set inside 0
+    foreach line [read_lines $path] {
+        set first [string tolower [lindex $line 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $line 1] eq $cell}]
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![string match x* $first]} {
+            continue
+        }
+        set model_at [lsearch -glob $line sky130_fd_pr__*]
+        if {$model_at < 0 || ![is_mos [lindex $line $model_at]]} {
+            continue
+        }
+        if {$model_at != 5} {
+            return -code error "$path: a transistor needs four nodes: $line"
+        }
+        set params {}
+        foreach word [lrange $line [expr {$model_at + 1}] end] {
+            if {![regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                return -code error "$path: unparsed parameter '$word' in: $line"
+            }
+            dict set params [string tolower $key] [number $value]
+        }
+        foreach key {w l} {
+            if {![dict exists $params $key]} {
+                return -code error "$path: [lindex $line 0] has no $key"
+            }
+        }
+        set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
+        lassign [lrange $line 1 4] drain gate source bulk
+        set finger_w [format %.4f [expr {double([dict get $params w]) / $nf}]]
+        set key [list [lindex $line $model_at] [dict get $params l] $finger_w $gate $bulk \
+            {*}[lsort [list $drain $source]]]
+        lappend result [list $key [lindex $line 0]]
+    }
+    return $result
+}
+
+# A merged transistor takes the name of the one schematic transistor with
+# its model, l, finger w and nodes, so that a bench can probe it by the
+# schematic's name. One that matches none, or several, keeps Magic's.
+proc merge::schematic_names {mosfets others schematic cell} {
+    set candidates [schematic_mosfets $schematic $cell]
+    set named {}
+    foreach device $mosfets {
+        lassign [dict get $device nodes] first gate second bulk
+        set key [list [dict get $device model] [dict get $device l] [dict get $device w] \
+            $gate $bulk $first $second]
+        set matches [lsearch -all -inline -exact -index 0 $candidates $key]
+        if {[llength $matches] == 1} {
+            dict set device name [lindex $matches 0 1]
+        }
+        lappend named $device
+    }
+    set seen {}
+    foreach device [concat $named $others] {
+        set name [string tolower [dict get $device name]]
+        if {[dict exists $seen $name]} {
+            return -code error "two devices named [dict get $device name] after naming"
+        }
+        dict set seen $name 1
+    }
+    return $named
+}
+
 proc merge::run {flat schematic cell out} {
     set ports [ports_of $schematic $cell]
     lassign [parse [read_lines $flat]] devices capacitors
     lassign [fingers $devices] mosfets others
+    set mosfets [schematic_names $mosfets $others $schematic $cell]
     foreach port $ports {
         set found 0
         foreach device [concat $mosfets $others] {

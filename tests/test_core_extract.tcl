@@ -97,6 +97,41 @@ set status [catch {merge::run [file join $root tests cases merge_flat.spice] \
     [file join $work spare.spice] cell [file join $work spare.out]} message]
 result merge_lost_port $status "a port that reaches no device merged without an error"
 
+# ---------------------------------------------------------------- schematic names
+# XMone takes its name, X3 (two parallel matches) and X4 (none) keep
+# Magic's, and XMp's finger width of 2.5 um comes from w 5 over nf 2. X4
+# must not take XMin's name, which lies in another subcircuit.
+set names_flat [file join $root tests cases merge_names_flat.spice]
+set names_schematic [file join $root tests cases merge_names_schematic.spice]
+set out [file join $work named.spice]
+if {[catch {merge::run $names_flat $names_schematic named $out} message]} {
+    result merge_names 0 $message
+} else {
+    set names [lmap line [merged_lines $out] {lindex $line 0}]
+    set expect {XMone X3 X4 XMp Cw1}
+    result merge_names [expr {[lsort $names] eq [lsort $expect]}] "names $names, expected $expect"
+    set line [line_of [merged_lines $out] XMone]
+    result merge_names_merged [expr {[lrange $line 1 4] eq {out in vss vss} && [regexp {mult=2 m=2$} $line]}] \
+        "XMone reads '$line'"
+}
+
+foreach {name from to} {
+    merge_names_clash      {XMp    out} {X4     out}
+    merge_names_bad_value  {w=5 l=0.5} {w=5x l=0.5}
+    merge_names_three_nodes {XMp    out  in   bias bias} {XMp    out  in   bias}
+} {
+    set good [read_file $names_schematic]
+    if {[string first $from $good] < 0} {
+        result $name 0 "the case text '$from' is not in merge_names_schematic.spice"
+        continue
+    }
+    set path [file join $work $name.spice]
+    write_file $path [string map [list $from $to] $good]
+    set status [catch {merge::run $names_flat $path named [file join $work $name.out]} message]
+    result $name [expr {$status && ![file exists [file join $work $name.out]]}] \
+        "merged without an error"
+}
+
 # ---------------------------------------------------------------- drawn core
 # The merged netlist against Magic's own per-finger extraction through
 # signoff: the same gate width on every gate net, the same junction area

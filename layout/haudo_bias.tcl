@@ -140,14 +140,19 @@ proc pin {net x y} {
     lappend pins [list $net $row $x $y]
 }
 
+# The start-up nets take the tracks nearest the devices: capacitance on su
+# delays the start, since only the long XMsu1 charges it.
+set first_tracks {su enb pg}
+
 proc channel_nets {channel} {
-    global pins
+    global pins first_tracks
     set nets {}
     foreach p $pins {
         lassign $p net c
         if {$c == $channel && $net ni $nets} { lappend nets $net }
     }
-    return $nets
+    set first [lmap net $first_tracks { expr {$net in $nets ? $net : [continue]} }]
+    return [concat $first [lmap net $nets { expr {$net in $first ? [continue] : $net} }]]
 }
 
 # Closes the current row: its channel starts under the row's lowest shape.
@@ -202,9 +207,13 @@ proc draw_mos {cell name x y nf gate drain source bulk} {
             [expr {[lindex $gates end] + $half_l}] [expr {$y + $dy1 - 0.11}]
     }
     hwire metal1 [expr {$x_left - 0.13}] [expr {[lindex $gates end] + 0.145}] $y_gate 0.23
-    # the upper pads are joined too, since one alone is under the m1.6 area
-    hwire metal1 [expr {[lindex $gates 0] - 0.3}] [expr {[lindex $gates end] + 0.3}] \
-        [expr {$y + $py2 - 0.085}] 0.23
+    # An upper pad of a gate under 0.36 um (strip pitch under 0.67 um) alone
+    # is under the m1.6 area, so those pads are joined. Longer gates keep
+    # theirs apart, which spares pg a wire along XMpa.
+    if {[lindex $strips 1] - [lindex $strips 0] < 0.67} {
+        hwire metal1 [expr {[lindex $gates 0] - 0.3}] [expr {[lindex $gates end] + 0.3}] \
+            [expr {$y + $py2 - 0.085}] 0.23
+    }
     via1 $x_left $y_gate
     pin $gate $x_left $y_gate
 
@@ -244,6 +253,17 @@ proc draw_mos {cell name x y nf gate drain source bulk} {
         via1 $xt $yt
         pin $bulk $xt $yt
     }
+}
+
+# Each device in a row is placed from the left, tops aligned.
+proc row_mos {cell name nf gate drain source bulk} {
+    global x next_top bottom gap
+    lassign [mos_extent $cell] ex1 ey1 ex2 ey2
+    set xc [expr {$x - $ex1}]
+    set yc [expr {$next_top - $ey2}]
+    draw_mos $cell $name $xc $yc $nf $gate $drain $source $bulk
+    set bottom [expr {min($bottom, $yc + $ey1)}]
+    set x [expr {$xc + $ex2 + $gap}]
 }
 
 # ---------------------------------------------------------------- resistors
@@ -362,28 +382,27 @@ foreach cell [list $cap_g_cell $cap_g_cell $cap_l_cell] name {xcg1 xcg2 xcl} net
 }
 close_row $bottom
 
-# ---------------------------------------------------------------- mirror, pull-ups
-# Each device in a row is placed from the left, tops aligned.
-proc row_mos {cell name nf gate drain source bulk} {
-    global x next_top bottom gap
-    lassign [mos_extent $cell] ex1 ey1 ex2 ey2
-    set xc [expr {$x - $ex1}]
-    set yc [expr {$next_top - $ey2}]
-    draw_mos $cell $name $xc $yc $nf $gate $drain $source $bulk
-    set bottom [expr {min($bottom, $yc + $ey1)}]
-    set x [expr {$xc + $ex2 + $gap}]
-}
-
+# ---------------------------------------------------------------- mirror, enable and start-up
+# The start-up, enable and cascode devices share this row and its channel,
+# because wiring on su, enb and pg slows the start. With them a row apart
+# (layout of 84dec6c, extracted) VGB took 110 ns to settle, against 65 ns on
+# the schematic (bias bench of signoff/haudo_bias.toml, tt).
 set x 0.0
 set bottom 1e9
-row_mos $mirror_cell  xmpa  16 pg    vx    vdd  vdd
-row_mos $diode_cell   xmpb  1  pg    pg    vdd  vdd
-row_mos $off_cell     xmoff 1  en    pg    vdd  vdd
-row_mos $pull_cell    xmsu1 1  enb   su    vdd  vdd
 row_mos $enp_cell     xmenp 1  en    enb   vdd  vdd
+row_mos $small_cell   xmenn 1  en    enb   vss  vss
+row_mos $pd_cell      xmpd  1  enb   vgb   vss  vss
+row_mos $pull_cell    xmsu1 1  enb   su    vdd  vdd
+row_mos $small_cell   xmsuc 1  enb   su    vss  vss
+row_mos $sense_cell   xmsu2 1  vgb   su    vss  vss
+row_mos $kick_cell    xmsu3 1  su    pg    vss  vss
+row_mos $off_cell     xmoff 1  en    pg    vdd  vdd
+row_mos $diode_cell   xmpb  1  pg    pg    vdd  vdd
+row_mos $mirror_cell  xmpa  16 pg    vx    vdd  vdd
+row_mos $cascode_cell xmc   16 vx    pg    nk   vss
 close_row $bottom
 
-# ---------------------------------------------------------------- replica, partner, start-up
+# ---------------------------------------------------------------- replica, partner, cascode
 # The replica's eight fingers sit in two halves about XMk's two halves, one
 # dummy finger at each end, in one ring.
 set x 1.0
@@ -404,12 +423,6 @@ set group_x2 $x
 set bottom [vss_ring $group_x1 [expr {$bottom - 0.5}] $group_x2 $group_top]
 set next_top $group_top
 set x [expr {$group_x2 + 2.0}]
-row_mos $cascode_cell xmc   16 vx    pg    nk   vss
-row_mos $sense_cell   xmsu2 1  vgb   su    vss  vss
-row_mos $kick_cell    xmsu3 1  su    pg    vss  vss
-row_mos $small_cell   xmsuc 1  enb   su    vss  vss
-row_mos $pd_cell      xmpd  1  enb   vgb   vss  vss
-row_mos $small_cell   xmenn 1  en    enb   vss  vss
 row_mos $switch_cell  xmpl  1  en    pltop vpa  vss
 close_row $bottom
 

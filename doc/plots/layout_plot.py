@@ -2,6 +2,7 @@
 # layout_plot.py  Plot of a drawn SKY130 cell with a banner
 # ============================================================================
 # $PYTHON_EXE doc/plots/layout_plot.py build/core/haudo_core.gds doc/plots/haudo_core_layout.png
+# $PYTHON_EXE doc/plots/layout_plot.py build/bias/haudo_bias.gds doc/plots/haudo_bias_layout.png 700
 
 import sys
 
@@ -27,6 +28,12 @@ LAYERS = [
     (255, 0, 0x000000, 0x000000, 0),    # banner
 ]
 LABELS = [(68, 5), (69, 5), (70, 5), (71, 5), (72, 5)]
+
+# ---------------------------------------------------------------- banner lines
+CONTENTS = {
+    "haudo_core": "pair (top), coarse bank 4 x 4, plate drivers (bottom left)",
+    "haudo_bias": "decoupling (top), mirror and start-up, replica, trim row, rail (bottom)",
+}
 
 
 def banner(layout, top, lines):
@@ -55,21 +62,23 @@ def drop_inner_labels(layout, top):
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: layout_plot.py CELL.gds OUT.png")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: layout_plot.py CELL.gds OUT.png [WIDTH]")
     gds, png = sys.argv[1], sys.argv[2]
+    width = int(sys.argv[3]) if len(sys.argv) == 4 else WIDTH
 
     layout = db.Layout()
     layout.read(gds)
     top = layout.top_cell()
     if top is None:
         sys.exit("layout_plot.py: %s has no top cell" % gds)
+    if top.name not in CONTENTS:
+        sys.exit("layout_plot.py: no banner for %s" % top.name)
     box = top.dbbox()
     drop_inner_labels(layout, top)
     banner(layout, top, [
         "%s, drawn in Magic from the SKY130 device generators" % top.name,
-        "%.1f x %.1f um: pair (top), coarse bank 4 x 4, plate drivers (bottom left)"
-        % (box.width(), box.height()),
+        "%.1f x %.1f um: %s" % (box.width(), box.height(), CONTENTS[top.name]),
     ])
 
     view = lay.LayoutView()
@@ -97,8 +106,8 @@ def main():
     full = top.dbbox()
     margin = 0.01 * full.width()
     full = full.enlarged(margin, margin)
-    height = int(WIDTH * full.height() / full.width())
-    view.save_image_with_options(png, WIDTH, height, 1, 1, 0, full, False)
+    height = int(width * full.height() / full.width())
+    view.save_image_with_options(png, width, height, 1, 1, 0, full, False)
 
 
 if __name__ == "__main__":

@@ -320,23 +320,24 @@ proc vss_ring {x1 y1 x2 y2} {
 }
 
 # ---------------------------------------------------------------- device cells
-set cap_g_cell  [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 17.5 l 17.5]
-set cap_l_cell  [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22.2 l 22.2]
+set cap_g_cell   [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 17.5 l 17.5]
+set cap_l_cell   [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22.2 l 22.2]
 
-set mirror_cell [mos_cell sky130_fd_pr__pfet_01v8_lvt 5 1.25 16 1]
-set diode_cell  [mos_cell sky130_fd_pr__pfet_01v8_lvt 5 1.25 1 1]
-set off_cell    [mos_cell sky130_fd_pr__pfet_01v8 1 0.25 1 1]
-set pull_cell   [mos_cell sky130_fd_pr__pfet_01v8 0.42 8 1 1]
-set enp_cell    [mos_cell sky130_fd_pr__pfet_01v8 1 0.15 1 1]
+# finger w, l, nf, own guard ring
+set mirror_cell  [mos_cell sky130_fd_pr__pfet_01v8_lvt 5 1.25 16 1]
+set diode_cell   [mos_cell sky130_fd_pr__pfet_01v8_lvt 5 1.25 1 1]
+set off_cell     [mos_cell sky130_fd_pr__pfet_01v8 1 0.25 1 1]
+set pull_cell    [mos_cell sky130_fd_pr__pfet_01v8 0.42 8 1 1]
+set enp_cell     [mos_cell sky130_fd_pr__pfet_01v8 1 0.15 1 1]
 
-set dummy_cell  [mos_cell sky130_fd_pr__nfet_01v8_lvt 1 0.15 1 0]
-set half_cell   [mos_cell sky130_fd_pr__nfet_01v8_lvt 1 0.15 4 0]
+set dummy_cell   [mos_cell sky130_fd_pr__nfet_01v8_lvt 1 0.15 1 0]
+set half_cell    [mos_cell sky130_fd_pr__nfet_01v8_lvt 1 0.15 4 0]
 set cascode_cell [mos_cell sky130_fd_pr__nfet_01v8_lvt 1 0.15 16 1]
-set sense_cell  [mos_cell sky130_fd_pr__nfet_01v8_lvt 1 0.5 1 1]
-set kick_cell   [mos_cell sky130_fd_pr__nfet_01v8 0.42 1.5 1 1]
-set small_cell  [mos_cell sky130_fd_pr__nfet_01v8 0.5 0.15 1 1]
-set pd_cell     [mos_cell sky130_fd_pr__nfet_01v8 1 0.15 1 1]
-set switch_cell [mos_cell sky130_fd_pr__nfet_01v8 4 0.15 1 1]
+set sense_cell   [mos_cell sky130_fd_pr__nfet_01v8_lvt 1 0.5 1 1]
+set kick_cell    [mos_cell sky130_fd_pr__nfet_01v8 0.42 1.5 1 1]
+set small_cell   [mos_cell sky130_fd_pr__nfet_01v8 0.5 0.15 1 1]
+set pd_cell      [mos_cell sky130_fd_pr__nfet_01v8 1 0.15 1 1]
+set switch_cell  [mos_cell sky130_fd_pr__nfet_01v8 4 0.15 1 1]
 
 # trim units of 1.41 um, with the half unit in a cell of its own
 set trim_w 1.41

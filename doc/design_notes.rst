@@ -461,6 +461,49 @@ and fix.
        point, the amplitude is within 0.2% of its final value from 100 ns
        (one 240 ns run), so the run stays at 120 ns. t90 there is 46.6 ns
        (startup bench, revision 390fa23, core extracted).
+   * - The kit's generator would not draw the bias schematic's 1 um and
+       8 um res_high_po.
+     - The generator draws res_high_po only 0.35, 0.69, 1.41, 2.85 and
+       5.73 um wide.
+     - Trim units 1.41 um, plate rail 0.69 um and XRx 5.73 um wide, each
+       with the length that keeps its resistance, on the 0.01 um grid that
+       Magic extracts.
+   * - The drawn bias script stopped inside the kit's MOSFET generator.
+     - A drawing helper named snap replaced Magic's own command, which the
+       generator calls.
+     - The helper is named on_grid.
+   * - LVS found ends of XRx and of the plate rail open.
+     - Resistor pad centres fell between 5 nm grid points, a 0.26 um via1
+       box was rounded to 0.255 um and Magic wrote no cut.
+     - Pad and wire centres snap to the 5 nm grid before drawing.
+   * - LVS found two resistor ends missing from vss.
+     - The dummy segments and XRl2 were linked to a point 0.05 um inside
+       the guard ring, whose metal1 starts 0.1 um in.
+     - The links run 0.3 um into the ring.
+   * - The bias MIMs broke capm.2b, capm.11 and m3.6.
+     - The top plate's metal3 landing sat 0.4 um below the bottom plate
+       and was under the metal3 minimum area.
+     - The landing is 1.8 um below the plate and 0.6 um square.
+   * - Gates under 0.36 um long broke m1.6.
+     - The generator's unused top gate pad alone is 0.29 by 0.23 um.
+     - Those pads are joined by a metal1 wire. Longer gates such as XMpa's
+       keep the bare pad, which keeps capacitance off pg.
+   * - The replica's guard ring came within 0.07 um of the outer gate and
+       drain vias (m1.2, m2.2).
+     - The ring was drawn 0.3 um inside the group's extent.
+     - The ring sits on the extent.
+   * - The first drawn bias settled in 110 ns at tt against 65 ns on the
+       schematic (bias block bench, limit 100 ns).
+     - About 12 fF of wiring on su, which roughly doubles its load and
+       which only the weak XMsu1 charges, then the wiring on enb and pg.
+     - Start-up, enable and cascode devices in one row, with su, enb and
+       pg on the tracks nearest the devices. VGB then settles in 79 ns at
+       tt and 93 ns at ss_cold (bias configuration, revision 151da54,
+       bias extracted).
+   * - The merge left the core's pull-up pfets without schematic names.
+     - The schematic's finger width was computed by integer division
+       (w 10 over nf 4 gave 2).
+     - Floating-point division, with a test case on it.
 
 4. Crossed corners
 ==================

@@ -18,16 +18,21 @@ carrier divided by 32.
    +--+-------------+----+              +---------------+--+
     vdp           vdn       k2 0.45 / k3 0.37            |
      | coarse bank  | fine bank (63 units)              VSS
+     |              | haudo_fine_bank [drawn]
    +-+--------------+-+
    |  M1    x    M2   |<===== vgp, vgn (L3 5.62 nH, Q 5.9, centre tap VGB, C3)
-   +--------+---------+   pair, coarse bank and plate drivers: haudo_core, drawn
+   +--------+---------+   pair, coarse bank and plate drivers: haudo_core [drawn]
             VSS        vgp -> MIM -> self-biased inverter -> TSPC /2 -> /16 -> DIVOUT
                        vgn -> identical dummy load
    VGB <- constant-gm reference around eight replica lvt fingers, 3-bit trim of its
           res_high_po resistor, pulled to VSS when EN is low; vpl = VPA/6
-          biases the bank plates
+          biases the bank plates: haudo_bias [drawn]
    haudo_ctrl (SystemVerilog): fine decoder, code and enable paths, test ports
 ```
+
+Blocks marked [drawn] are simulated from their extracted layouts in every
+whole-macro bench. The transformer, buffer, prescaler and VPA decoupling
+are simulated from their schematics with estimated wire loads.
 
 ## Results
 

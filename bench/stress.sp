@@ -66,7 +66,7 @@ set stress_devices = (
 set fine_units = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29
 + 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 )
 foreach unit $fine_units
-  set stress_devices = ( $stress_devices 3 xdut.i_fth{$unit} xdut.xrf.xfine.xf{$unit}.sp xdut.xrf.xfine.xf{$unit}.sn )
+  set stress_devices = ( $stress_devices 3 xdut.i_fth{$unit} xdut.xrf.xfine.xf{$unit}_sp xdut.xrf.xfine.xf{$unit}_sn )
 end
 
 * ---------------------------------------------------------------- run
@@ -81,7 +81,7 @@ save v(xdut.xrf.xcore.xu3_3_sp) v(xdut.xrf.xcore.xu3_3_sn) v(xdut.xrf.xcore.xu3_
 save v(xdut.xrf.xcore.xu3_5_sp) v(xdut.xrf.xcore.xu3_5_sn) v(xdut.xrf.xcore.xu3_6_sp) v(xdut.xrf.xcore.xu3_6_sn)
 save v(xdut.xrf.xcore.xu3_7_sp) v(xdut.xrf.xcore.xu3_7_sn)
 foreach unit $fine_units
-  save v(xdut.i_fth{$unit}) v(xdut.xrf.xfine.xf{$unit}.sp) v(xdut.xrf.xfine.xf{$unit}.sn)
+  save v(xdut.i_fth{$unit}) v(xdut.xrf.xfine.xf{$unit}_sp) v(xdut.xrf.xfine.xf{$unit}_sn)
 end
 save l.xdut.xrf.xtr.l1a#branch l.xdut.xrf.xtr.l1b#branch
 save l.xdut.xrf.xtr.l3a#branch l.xdut.xrf.xtr.l3b#branch

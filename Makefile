@@ -13,7 +13,7 @@ corner_ss := ss_cold
 corner_ff := ff_hot
 signoff_corner = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 
-.PHONY: all rtl sim tank test plots core core-gds selftest pnr range-sweep clean
+.PHONY: all rtl sim tank test plots core core-gds fine-gds selftest pnr range-sweep clean
 
 all: rtl
 
@@ -26,16 +26,16 @@ build/rtl/haudo_ctrl.vvp: rtl/haudo_ctrl.sv bench/haudo_ctrl_cosim.sv
 
 # ---------------------------------------------------------------- simulation
 # whole macro, tx bench, one point
-sim: rtl core-gds
+sim: rtl core-gds fine-gds
 	signoff sim $(SIGNOFF_CONFIG) tx --corner $(signoff_corner) \
 	  --at temp=$(TEMP) --at vpa=$(VPA) --samples 0
 
 # loop gain of the tank at the extreme codes, one corner
-tank: core-gds
+tank: core-gds fine-gds
 	signoff sim $(SIGNOFF_CONFIG) tank --corner $(signoff_corner)
 
 # ---------------------------------------------------------------- tests
-test: rtl core-gds pnr
+test: rtl core-gds fine-gds pnr
 	tclsh tests/run.tcl
 
 # ---------------------------------------------------------------- drawn core
@@ -58,6 +58,14 @@ core-gds:
 
 core: core-gds
 	signoff run signoff/haudo_core.toml --only drc,lvs,pex
+
+# ---------------------------------------------------------------- drawn fine bank
+fine-gds:
+	rm -f build/fine/haudo_fine_bank.gds
+	mkdir -p build/fine
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/haudo_fine_bank.tcl \
+	  </dev/null >build/fine/draw.log 2>&1
+	test -s build/fine/haudo_fine_bank.gds || { tail -20 build/fine/draw.log >&2; exit 1; }
 
 # ---------------------------------------------------------------- production test
 selftest: rtl pnr
@@ -100,7 +108,7 @@ build/pnr/haudo_ctrl.spice: build/pnr/haudo_ctrl_final.v flow/spice_netlist.tcl
 # subset of codes on transistors at tt, RANGE_JOBS transient runs at once
 RANGE_JOBS ?= 8
 
-range-sweep: rtl core-gds
+range-sweep: rtl core-gds fine-gds
 	tclsh bench/range_sweep.tcl -j $(RANGE_JOBS)
 
 clean:
@@ -110,7 +118,7 @@ clean:
 # make_plots.tcl runs the schematic at tt, vpa_sweep.tcl the tx bench at
 # three corners and three VPA values (about 90 CPU minutes), range_plot.tcl
 # reads doc/range_sweep.csv (make range-sweep)
-plots: rtl core-gds
+plots: rtl core-gds fine-gds
 	tclsh doc/plots/make_plots.tcl
 	tclsh doc/plots/vpa_sweep.tcl
 	tclsh doc/plots/range_plot.tcl

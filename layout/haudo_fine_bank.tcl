@@ -321,16 +321,20 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 
 # ---------------------------------------------------------------- drain lines and trunks
-# Each line carries the displacement current of at most 16 units, about
-# 0.6 mA RMS at the top code, and each trunk that of all 63, about 2.2 mA:
-# 0.4 um and 1.5 um of metal4 against 1.5 mA/um. The lines end at the last
-# plate they serve, and vdp and vdn feed them from opposite sides, so the
-# two nets never run side by side.
-set line_w   0.4
-set trunk_w  1.5
-set vdp_x    -3.0
-set vdn_x    [expr {$bank_w + 2.5}]
+# A unit's plates carry about 40 uA RMS at the top code (4.6 fF a side, the
+# fundamental and third harmonic of the drain at ff_hot), so a line of 16
+# units needs 0.43 um of metal4 at 1.5 mA/um and the top of a trunk, 63
+# units, 1.7 um. Each trunk narrows below every line it feeds. The lines end
+# at the last plate they serve, and vdp and vdn feed them from opposite
+# sides, so the two nets never run side by side.
+set unit_ma  0.04
+set metal4_ma_per_um 1.5
+set line_w   0.45
+set vdp_x    -1.6
+set vdn_x    [expr {$bank_w + 1.6}]
 set port_top [expr {$bank_h + 6.0}]
+set vdp_trunk {}
+set vdn_trunk {}
 for {set b 0} {$b <= $rows} {incr b} {
     set y [boundary_y $b]
     set served {}
@@ -346,14 +350,28 @@ for {set b 0} {$b <= $rows} {incr b} {
     }
     if {$b % 2 == 0} {
         set x_end [expr {[tcl::mathfunc::max {*}$served] * $unit_w + $spine_x + 0.3}]
-        hwire metal4 [expr {$vdp_x - $trunk_w / 2.0}] $x_end $y $line_w
+        hwire metal4 $vdp_x $x_end $y $line_w
+        lappend vdp_trunk [list $y [llength $served]]
     } else {
         set x_end [expr {[tcl::mathfunc::min {*}$served] * $unit_w + $spine_x - 0.3}]
-        hwire metal4 $x_end [expr {$vdn_x + $trunk_w / 2.0}] $y $line_w
+        hwire metal4 $x_end $vdn_x $y $line_w
+        lappend vdn_trunk [list $y [llength $served]]
     }
 }
-vwire metal4 $vdp_x [expr {[boundary_y $rows] - $line_w / 2.0}] $port_top $trunk_w
-vwire metal4 $vdn_x [expr {[boundary_y [expr {$rows - 1}]] - $line_w / 2.0}] $port_top $trunk_w
+
+# trunk pieces from the port down, each sized for the units below it
+foreach {x taps} [list $vdp_x $vdp_trunk $vdn_x $vdn_trunk] {
+    set units 0
+    foreach tap $taps { incr units [lindex $tap 1] }
+    set top $port_top
+    foreach tap $taps {
+        lassign $tap y count
+        set w [expr {max($line_w, $units * $unit_ma / $metal4_ma_per_um)}]
+        vwire metal4 $x [expr {$y - $line_w / 2.0}] $top $w
+        set top [expr {$y + $line_w / 2.0}]
+        incr units -$count
+    }
+}
 port_label vdp metal4 $vdp_x [expr {$port_top - 0.3}]
 port_label vdn metal4 $vdn_x [expr {$port_top - 0.3}]
 

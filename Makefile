@@ -60,12 +60,20 @@ core: core-gds
 	signoff run signoff/haudo_core.toml --only drc,lvs,pex
 
 # ---------------------------------------------------------------- drawn fine bank
+# Drawn, checked for a GDS as the core is, then extracted flat with its
+# plate resistor segments merged into sections for the macro's benches.
 fine-gds:
-	rm -f build/fine/haudo_fine_bank.gds
+	rm -f build/fine/haudo_fine_bank.gds build/fine/haudo_fine_bank_flat.spice \
+	  build/fine/haudo_fine_bank_merged.spice
 	mkdir -p build/fine
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/haudo_fine_bank.tcl \
 	  </dev/null >build/fine/draw.log 2>&1
 	test -s build/fine/haudo_fine_bank.gds || { tail -20 build/fine/draw.log >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/haudo_fine_bank_extract.tcl \
+	  </dev/null >build/fine/extract.log 2>&1
+	test -s build/fine/haudo_fine_bank_flat.spice || { tail -20 build/fine/extract.log >&2; exit 1; }
+	tclsh layout/merge_series.tcl build/fine/haudo_fine_bank_flat.spice \
+	  spice/haudo_fine_bank.spice haudo_fine_bank build/fine/haudo_fine_bank_merged.spice
 
 # ---------------------------------------------------------------- production test
 selftest: rtl pnr

@@ -96,9 +96,11 @@ Xf59 vdp vdn fth59 xf59_sp xf59_sn vpl vss haudo_fine_unit
 Xf60 vdp vdn fth60 xf60_sp xf60_sn vpl vss haudo_fine_unit
 Xf61 vdp vdn fth61 xf61_sp xf61_sn vpl vss haudo_fine_unit
 Xf62 vdp vdn fth62 xf62_sp xf62_sn vpl vss haudo_fine_unit
-* The layout's dummy place holds a unit with every port on vss and its mid
-* plates floating, and it is listed here with the same connections, so LVS
-* compares it like any unit whether or not it drops the shorted switch and
-* resistors. It loads neither drain.
+* The layout's dummy place holds a unit whose plates, switch and gate sit on
+* vss, with its mid plates floating and its two strings meeting on a rail of
+* their own. It is listed here with every port on vss: once LVS merges
+* series resistors, both are the same two MIM pairs and the same shorted
+* switch and string, so the dummy matches whether or not LVS drops shorted
+* devices. It loads neither drain.
 Xdummy vss vss vss vss vss vss vss haudo_fine_unit
 .ends haudo_fine_bank

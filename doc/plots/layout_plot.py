@@ -28,6 +28,12 @@ LAYERS = [
 ]
 LABELS = [(68, 5), (69, 5), (70, 5), (71, 5), (72, 5)]
 
+# ---------------------------------------------------------------- banners
+DESCRIPTIONS = {
+    "haudo_core": "pair (top), coarse bank 4 x 4, plate drivers (bottom left)",
+    "haudo_fine_bank": "8 x 8 units, vdp from the left, vdn from the right, core side up",
+}
+
 
 def banner(layout, top, lines):
     """Writes the banner as text polygons above the cell, as wide as the cell."""
@@ -66,10 +72,11 @@ def main():
         sys.exit("layout_plot.py: %s has no top cell" % gds)
     box = top.dbbox()
     drop_inner_labels(layout, top)
+    if top.name not in DESCRIPTIONS:
+        sys.exit("layout_plot.py: no banner text for %s" % top.name)
     banner(layout, top, [
         "%s, drawn in Magic from the SKY130 device generators" % top.name,
-        "%.1f x %.1f um: pair (top), coarse bank 4 x 4, plate drivers (bottom left)"
-        % (box.width(), box.height()),
+        "%.1f x %.1f um: %s" % (box.width(), box.height(), DESCRIPTIONS[top.name]),
     ])
 
     view = lay.LayoutView()

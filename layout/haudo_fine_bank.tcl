@@ -6,8 +6,10 @@
 # ---------------------------------------------------------------- sizes
 # Every size follows spice/haudo_fine_bank.spice. Each side's two 54 um
 # plate resistors are drawn as one string of 11 segments.
-set mim_w           2
+set mim_w           2.8
 set mim_l           2
+# the rotated cell grows in y only, by this much at each edge over w 2
+set mim_grow        [expr {($mim_w - 2) / 2.0}]
 set switch_w        0.42
 set switch_l        0.15
 set plate_res_w     0.35
@@ -125,11 +127,12 @@ set res_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
 # starting at the block's inner edge next to the switch. The blocks stand
 # string_gap apart: at one segment pitch the two switch nodes coupled by
 # 0.57 fF per unit, which bridges the drains through the MIMs at code 0.
-# Generated cell offsets, in um: the rotated MIM's bottom plate reaches 1.93
-# from its centre and its top plate metal4 spans -0.075 to 1.535; the
+# Generated cell offsets, in um, for w 2: the rotated MIM's bottom plate
+# reaches 1.93 from its centre and its top plate metal4 spans -0.075 to
+# 1.535, each edge moving out by mim_grow for a wider MIM; the
 # rotated resistor's heads carry metal1 from 4.855 to 6.96 off its centre,
 # at a segment pitch of 0.83.
-set unit_h      19.4
+set unit_h      [expr {19.4 + 8 * $mim_grow}]
 set string_gap  1.6
 set mid_y       [expr {$unit_h / 2.0}]
 set spine_x     1.4
@@ -140,7 +143,7 @@ set head_in     4.855
 set head_out    6.96
 # capm.11 keeps 1.34 um between the bottom plates of neighbouring rows
 set plate_edge  0.7
-set pair_y      [expr {$plate_edge + 1.93}]
+set pair_y      [expr {$plate_edge + 1.93 + $mim_grow}]
 # Metal3 must keep 1.2 um from a bottom plate (capm.2b), so the switch
 # nodes drop from their top plates onto the first resistor heads.
 set node_x      4.1
@@ -178,8 +181,8 @@ proc draw_unit {cell dummy} {
 
     # spine, bottom pair then top pair
     set y3 $pair_y
-    set y4 [expr {$pair_y + 3.34}]
-    set y2 [expr {$unit_h - $pair_y - 3.34}]
+    set y4 [expr {$pair_y + 3.34 + 2 * $mim_grow}]
+    set y2 [expr {$unit_h - $pair_y - 3.34 - 2 * $mim_grow}]
     set y1 [expr {$unit_h - $pair_y}]
     place $mim_cell 270 $spine_x $y3 xc3
     place $mim_cell 90 $spine_x $y4 xc4
@@ -193,10 +196,10 @@ proc draw_unit {cell dummy} {
     set sp_y [seg_y 10]
     set sn_y [seg_y 11]
     set xe [expr {$node_x + 0.19}]
-    rect metal4 [expr {$spine_x + 0.6}] [expr {$y2 - 1.535}] $xe [expr {$y2 - 1.155}]
-    rect metal4 [expr {$node_x - 0.19}] [expr {$sp_y - 0.19}] $xe [expr {$y2 - 1.155}]
-    rect metal4 [expr {$spine_x + 0.6}] [expr {$y4 + 1.155}] $xe [expr {$y4 + 1.535}]
-    rect metal4 [expr {$node_x - 0.19}] [expr {$y4 + 1.155}] $xe [expr {$sn_y + 0.19}]
+    rect metal4 [expr {$spine_x + 0.6}] [expr {$y2 - 1.535 - $mim_grow}] $xe [expr {$y2 - 1.155 - $mim_grow}]
+    rect metal4 [expr {$node_x - 0.19}] [expr {$sp_y - 0.19}] $xe [expr {$y2 - 1.155 - $mim_grow}]
+    rect metal4 [expr {$spine_x + 0.6}] [expr {$y4 + 1.155 + $mim_grow}] $xe [expr {$y4 + 1.535 + $mim_grow}]
+    rect metal4 [expr {$node_x - 0.19}] [expr {$y4 + 1.155 + $mim_grow}] $xe [expr {$sn_y + 0.19}]
     node_stack $node_x $sp_y
     node_stack $node_x $sn_y
 
@@ -229,10 +232,10 @@ proc draw_unit {cell dummy} {
     if {$dummy} {
         # every top plate, both switch nodes and the gate on the tap
         set xj 3.11
-        rect metal4 [expr {$spine_x + 0.6}] [expr {$y1 - 0.075}] [expr {$xj + 0.19}] [expr {$y1 + 0.305}]
-        rect metal4 [expr {$xj - 0.19}] [expr {$y2 - 1.535}] [expr {$xj + 0.19}] [expr {$y1 + 0.305}]
-        rect metal4 [expr {$spine_x + 0.6}] [expr {$y3 - 0.305}] [expr {$xj + 0.19}] [expr {$y3 + 0.075}]
-        rect metal4 [expr {$xj - 0.19}] [expr {$y3 - 0.305}] [expr {$xj + 0.19}] [expr {$y4 + 1.535}]
+        rect metal4 [expr {$spine_x + 0.6}] [expr {$y1 - 0.075 - $mim_grow}] [expr {$xj + 0.19}] [expr {$y1 + 0.305 - $mim_grow}]
+        rect metal4 [expr {$xj - 0.19}] [expr {$y2 - 1.535 - $mim_grow}] [expr {$xj + 0.19}] [expr {$y1 + 0.305 - $mim_grow}]
+        rect metal4 [expr {$spine_x + 0.6}] [expr {$y3 - 0.305 + $mim_grow}] [expr {$xj + 0.19}] [expr {$y3 + 0.075 + $mim_grow}]
+        rect metal4 [expr {$xj - 0.19}] [expr {$y3 - 0.305 + $mim_grow}] [expr {$xj + 0.19}] [expr {$y4 + 1.535 + $mim_grow}]
         rect metal1 [expr {$tap_x - 0.2}] [expr {$sn_y - 0.125}] [expr {$spine_x - 0.37}] [expr {$sp_y + 0.125}]
         rect metal1 [expr {$tap_x - 0.2}] [expr {$sp_y - 0.125}] [expr {$spine_x}] [expr {$sp_y + 0.125}]
         rect metal1 [expr {$tap_x - 0.2}] [expr {$sn_y - 0.125}] [expr {$spine_x}] [expr {$sn_y + 0.125}]
@@ -244,8 +247,8 @@ proc draw_unit {cell dummy} {
         vwire metal3 $xr [seg_y 21] [seg_y 0] 0.37
     } else {
         # plates to the drain lines, gate to its track, string ends to vpl
-        vwire metal4 $spine_x [expr {$y1 + 1.4}] $unit_h 0.6
-        vwire metal4 $spine_x 0 [expr {$y3 - 1.4}] 0.6
+        vwire metal4 $spine_x [expr {$y1 + 1.4 + $mim_grow}] $unit_h 0.6
+        vwire metal4 $spine_x 0 [expr {$y3 - 1.4 - $mim_grow}] 0.6
         via1 $gate_via_x $mid_y
         foreach k {0 21} {
             via1 $vpl_x [seg_y $k]

@@ -3,17 +3,19 @@
 * ============================================================================
 
 * ---------------------------------------------------------------- fine unit
-* Two minimum MIMs in series on each side give about 2.3 fF differential,
-* half of what one 2 um x 2 um MIM would, which keeps the step under 3 MHz
-* at the cap-high corner. The plates sit at vpl through res_high_po in both
+* Two MIMs in series on each side give about 3.2 fF differential, half of
+* what one would, which keeps the step under 3 MHz at the cap-high corner.
+* They are 2.8 um wide rather than the minimum 2 um because the drawn
+* bank's mid-plate and switch-node wiring cut the span from code 0 to 63
+* below the largest coarse step. The plates sit at vpl through res_high_po in both
 * states, so an off unit's plates swing around vpl. The bottom plates of
 * each side meet at the mid node, whose capacitance to the substrate comes
 * from the extraction.
 .subckt haudo_fine_unit vdp vdn on sp sn vpl vss
-XC1  vdp  mp   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XC2  sp   mp   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XC3  vdn  mn   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XC4  sn   mn   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC1  vdp  mp   sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2
+XC2  sp   mp   sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2
+XC3  vdn  mn   sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2
+XC4  sn   mn   sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2
 * minimum switch, 2 kohm, unit Q near 14
 XMs  sp   on   sn   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 100 kohm in two segments, so the switch node sees only the end

@@ -3,6 +3,7 @@
 # ============================================================================
 # $PYTHON_EXE doc/plots/layout_plot.py build/core/haudo_core.gds doc/plots/haudo_core_layout.png
 # $PYTHON_EXE doc/plots/layout_plot.py build/bias/haudo_bias.gds doc/plots/haudo_bias_layout.png 700
+# $PYTHON_EXE doc/plots/layout_plot.py build/fine/haudo_fine_bank.gds doc/plots/haudo_fine_bank_layout.png
 
 import sys
 
@@ -32,6 +33,7 @@ LABELS = [(68, 5), (69, 5), (70, 5), (71, 5), (72, 5)]
 # ---------------------------------------------------------------- banner lines
 CONTENTS = {
     "haudo_core": "pair (top), coarse bank 4 x 4, plate drivers (bottom left)",
+    "haudo_fine_bank": "8 x 8 units, vdp from the left, vdn from the right, core side up",
     "haudo_bias": "decoupling (top), mirror and start-up, replica, trim row, rail (bottom)",
 }
 

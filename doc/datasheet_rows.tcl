@@ -3,7 +3,7 @@
 # datasheet_rows.tcl  Datasheet row table from a whole sign-off run
 # ============================================================================
 # Usage: tclsh doc/datasheet_rows.tcl RUN_FOLDER REVISION
-# RUN_FOLDER holds the build/signoff of a whole run (haudo/spec/values.csv
+# RUN_FOLDER holds the build/signoff of a whole run (CONFIG/spec/values.csv
 # and haudo_core/spec/values.csv). Writes doc/datasheet_rows.rst, which
 # doc/datasheet.rst includes, and the same table in Markdown for the
 # README's results to build/datasheet_rows.md. Limits and wording come
@@ -19,26 +19,29 @@ lassign $argv run_folder revision
 
 # where each bench's figures come from
 set sources {
-    tx         "transistors, core extracted"
-    range      "transistors, core extracted"
-    startup    "transistors, core extracted"
-    powerdown  "transistors, core extracted"
-    stress     "transistors, core extracted"
-    pnoise     "estimate, core extracted"
-    tank       "AC, core extracted"
-    bias       "bias block, core extracted"
-    bias_start "bias block, core extracted"
-    buffer     "buffer block, schematic"
-    core       "core alone, extracted"
-    model      "model on extracted transistors"
-    selftest   "RTL and routed netlist, Icarus"
-    flow       "routed logic, OpenSTA"
+    tx                "transistors, core, fine bank and bias extracted"
+    range             "transistors, core, fine bank and bias extracted"
+    startup           "transistors, core, fine bank and bias extracted"
+    powerdown         "transistors, core, fine bank and bias extracted"
+    stress            "transistors, core, fine bank and bias extracted"
+    pnoise            "estimate, core, fine bank and bias extracted"
+    tank              "AC, core, fine bank and bias extracted"
+    bias              "bias block, bias and core extracted"
+    bias_start        "bias block, bias and core extracted"
+    buffer            "buffer block, schematic"
+    core              "core alone, extracted"
+    model             "model on extracted transistors"
+    selftest          "RTL and routed netlist, Icarus"
+    flow              "routed logic, OpenSTA"
+    haudo_bias/bias   "bias alone, extracted"
+    haudo_fine_bank/fine "fine bank alone, extracted"
 }
 
 # ---------------------------------------------------------------- rows
+set configs {haudo haudo_core haudo_fine_bank haudo_bias}
 # [[spec]] blocks of every configuration and its limits, in file order
 set rows {}
-foreach config {haudo haudo_core} {
+foreach config $configs {
     foreach file [list signoff/$config.limits.toml signoff/$config.toml] {
         set text [read_file [file join $root $file]]
         foreach block [regexp -all -inline -indices -line {^\[\[spec\]\]$} $text] {
@@ -62,7 +65,7 @@ foreach config {haudo haudo_core} {
 
 # ---------------------------------------------------------------- values
 # values.csv: row, where, value, unit, netlist
-foreach config {haudo haudo_core} {
+foreach config $configs {
     set path [file join $run_folder $config spec values.csv]
     if {![file exists $path]} {
         puts stderr "datasheet_rows: $path is missing, its rows read 'not in this run'"
@@ -105,7 +108,13 @@ foreach row $rows {
         append limit " (stretch)"
     }
     set bench [lindex [split [dict get $row figure] .] 0]
-    set source [expr {[dict exists $sources $bench] ? [dict get $sources $bench] : $bench}]
+    if {[dict exists $sources $config/$bench]} {
+        set source [dict get $sources $config/$bench]
+    } elseif {[dict exists $sources $bench]} {
+        set source [dict get $sources $bench]
+    } else {
+        set source $bench
+    }
 
     if {![dict exists $values $config,$name]} {
         set cells [list "not in this run" "" "" "" $source]
@@ -133,6 +142,10 @@ foreach row $rows {
         }
         if {[lindex $low 1] == [lindex $high 1] && [llength $points] > 1} {
             set worst [list "every point" [lindex $low 1]]
+        }
+        if {([dict exists $row min] && [lindex $low 1] < [dict get $row min]) ||
+                ([dict exists $row max] && [lindex $high 1] > [dict get $row max])} {
+            append limit ", missed"
         }
         set cells [list [number [lindex $low 1]] [expr {[llength $typical] ? [join $typical ", "] : "-"}] \
             [number [lindex $high 1]] [lindex $worst 0] $source]

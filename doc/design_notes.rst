@@ -504,6 +504,57 @@ and fix.
      - The schematic's finger width was computed by integer division
        (w 10 over nf 4 gave 2).
      - Floating-point division, with a test case on it.
+   * - The first drawn fine bank broke capm.2b and capm.11 at 128 via
+       pads between the MIM pairs, m3.6 at the landing pads, poly.9,
+       rpm.3, rpm.7 and npc.2 between the switch and the resistor, and
+       LU.2 and licon.9 at the taps.
+     - Metal3 must keep 1.2 um from a bottom plate and 1.34 um from capm,
+       and the substrate ring alone left switches over 15 um from a tap.
+     - The switch-node stacks land on the first resistor heads, 1.2 um
+       clear of the spine, landing pads are 0.6 um by 0.42 um, the switch
+       sits in the gap between the MIM pairs, and every unit has its own
+       tap 0.15 um clear of the gate contact.
+   * - LVS left 126 switch nodes of the fine bank unmatched once the
+       resistor block was split in two.
+     - The switch's drain and source no longer reached the moved string
+       heads.
+     - Metal1 risers join them.
+   * - Whole-macro runs took 3.7 times as long with the drawn fine bank
+       (range at tt, 1324 s against 358 s of CPU).
+     - Signoff's extraction writes each plate string as 11 segments, 1408
+       in all, each with the kit's own end capacitance and a node between
+       each.
+     - make fine-gds merges each string into two sections of 3 and 8
+       segments (layout/merge_series.tcl), the netlist that the macro's
+       benches read, 13% slower than the schematic. One section a string
+       read 16% high at code 0, because a 100 kohm string is
+       electrically long at 2.44 GHz, and the two sections read 2.7% above
+       Magic's own netlist.
+   * - The drawn fine bank read 126.6 fF at code 0 at tt against 59.9 fF
+       on the schematic with its estimates, and put the top of the band at
+       ss_cold at 2.488 GHz (range, core and bank extracted), 39 MHz lower
+       and 3 MHz above the limit.
+     - The plate strings set a 139 um by 155 um array, whose drain wiring
+       put 57 fF on vdp to ground, and the mid plates and switch nodes
+       carried about twice the schematic's estimates.
+     - Not mended in the drawing (doc/attempts/fine_bank_floor.rst and
+       signoff/pending). C3 was cut from 8.0 um to 7.5 um halves, which
+       also gives back the 12 MHz that the core's widened wiring took.
+   * - fine_overlap read 0.870 at tt and 0.758 at ff_hot with the drawn
+       fine bank (model, revision bfa275e), under the limit of 1.0.
+     - The mid-plate and switch-node wiring raise the code-0 capacitance
+       more than the code-63 one, so the span fell from 91 fF on the
+       schematic to 72.5 fF at tt.
+     - MIMs of 2.8 um by 2 um in every unit. The span is 111.4 fF at tt
+       and 86.2 fF at ff_hot (fine bench, revision 5b34a63), and the code-0
+       capacitance 145.9 fF at tt.
+   * - Magic moved the fine bank's vpl and vss labels off their nets.
+     - The labels landed on vias.
+     - The labels sit beside the vias.
+   * - The fine bench's second AC run lost the code-0 figure.
+     - After reset, a second AC run no longer sees the first run's let
+       vectors.
+     - The code-0 figures are read back from the first plot (ac1).
 
 4. Crossed corners
 ==================

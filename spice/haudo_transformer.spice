@@ -52,7 +52,9 @@ K23b  L2  L3b  {0.37*sqrt((1+kc)/2)}
 * C2 2.8 pF across L2 and C3 about 0.27 pF across L3 (the pair, the
 * buffer and wiring bring the gate side to about 0.37 pF differential).
 * C3 was cut from 0.32 pF once the drawn core's extracted gate and drain
-* capacitance had lowered the top of the band by about 3.5% at ss_cold.
+* capacitance had lowered the top of the band by about 3.5% at ss_cold, and
+* from 8.0 um to 7.5 um halves once the core's widened wiring and the drawn
+* fine bank had taken about 12 and 48 MHz more.
 * This member has one zero-phase frequency of Z31 below 10 GHz with the
 * sign that oscillates, so the gate winding has no mode of its own.
 XC2a rfout vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
@@ -60,10 +62,10 @@ XC2b rfout vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 
 * C3 as two halves in antiparallel, so each gate carries half of the
 * bottom-plate load and the gates stay balanced
-XC3a vgp  vgn  sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
-XC3b vgn  vgp  sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+XC3a vgp  vgn  sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XC3b vgn  vgp  sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 
-* bottom-plate estimate, 5% of each half
+* bottom-plate estimate, about 6% of each half
 Cb3a vgn  vss  7f
 Cb3b vgp  vss  7f
 

@@ -4,7 +4,7 @@
 # ============================================================================
 # Deliberate test bug: run by the faults check after make fine-gds, never on
 # the product. Gives the four MIMs of unit 31 in build/fine/
-# haudo_fine_bank_merged.spice the 4 um x 4 um size that
+# haudo_fine_bank_merged.spice the size, twice the side of the others, that
 # tests/faults/fine_unit_double.patch gives the schematic, as a drawing of
 # that unit would. Stops if it finds any other number of them.
 
@@ -31,7 +31,7 @@ set out {}
 foreach line $lines {
     if {[regexp {^(X\S+) (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 (.*)$} $line -> name top bottom params]
             && [list $top $bottom] in $pairs} {
-        if {![regsub {l=2 w=2$} $line {l=4 w=4} line]} {
+        if {![regsub {l=2.8 w=2$} $line {l=5.6 w=4} line]} {
             puts stderr "fine_unit_wide_netlist: unexpected MIM line: $line"
             exit 1
         }

@@ -53,22 +53,29 @@ proc write_macro_top {root work} {
 }
 
 # NAME.sp decks in work as ngspice processes side by side; each log is
-# kept as NAME.log. Returns the output of each, or an error naming the
-# first deck whose process failed or printed an ngspice error.
+# kept as NAME.log and its messages as NAME.err. Returns the output of
+# each, or an error naming the first deck whose process failed or printed
+# an ngspice error.
+# ngspice's notes go to stderr, which is kept apart, because a note can land
+# inside a figure's echo line when both share one pipe.
 proc run_side_by_side {work names} {
     foreach name $names {
-        set channel($name) [open "|ngspice -b [file join $work $name.sp] 2>@1" r]
+        set errors($name) [file join $work $name.err]
+        file delete $errors($name)
+        set channel($name) [open "|ngspice -b [file join $work $name.sp] 2> $errors($name)" r]
     }
     set outputs {}
     set problem ""
     foreach name $names {
         set output [read $channel($name)]
         write_file [file join $work $name.log] $output
-        if {[catch {close $channel($name)} message]} {
+        set status [catch {close $channel($name)} message]
+        set messages [expr {[file exists $errors($name)] ? [read_file $errors($name)] : ""}]
+        if {$status} {
             if {$problem eq ""} {
                 set problem "ngspice failed in $name.sp: $message"
             }
-        } elseif {[regexp -line {^(Error|ERROR).*$} $output line] && $problem eq ""} {
+        } elseif {[regexp -line {^(Error|ERROR).*$} "$output\n$messages" line] && $problem eq ""} {
             set problem "ngspice error in $name.sp: $line"
         }
         dict set outputs $name $output

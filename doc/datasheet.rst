@@ -19,12 +19,17 @@ amplifier. The chip's ADPLL locks the macro through a binary coarse bank and
 a unary fine bank of switched MIM capacitors and receives the carrier
 divided by 32 on DIVOUT.
 
-The pair, the coarse bank and the bank's plate drivers form haudo_core, the
-drawn core. It is laid out by layout/haudo_core.tcl in Magic from the kit's
-device generators and is simulated from its extraction in every bench, with
-parallel fingers merged by layout/merge_fingers.tcl. The
-transformer, the fine bank, the bias, the buffer, the prescaler and the
-decoupling are still schematics with estimated wire loads.
+Three blocks are drawn in Magic from the kit's device generators and are
+simulated from their extractions in every whole-macro bench. The pair, the
+coarse bank and the bank's plate drivers form haudo_core
+(layout/haudo_core.tcl), the 63 fine units and their dummy form
+haudo_fine_bank (layout/haudo_fine_bank.tcl), and the gate bias with its
+trim and plate rail forms haudo_bias (layout/haudo_bias.tcl). The
+extractions are netlists of the same layouts with parallel fingers merged
+(layout/merge_fingers.tcl) and the fine bank's plate strings merged into
+two sections each (layout/merge_series.tcl). The transformer, the buffer,
+the prescaler and the decoupling are still schematics with estimated wire
+loads.
 
 2. Pins
 =======

@@ -1000,3 +1000,54 @@ The top of the band at ss_cold falls by 12.3 MHz in the range bench (11.9
 MHz in the core bench). That is spent from the 54 MHz of band-top margin
 which the HAUDO Architecture (section 8.1, One band-top budget) shares
 among the blocks still to be drawn, and leaves 41.4 MHz above the limit.
+
+7. Band-top budget
+==================
+
+The HAUDO Architecture (section 8.1, One band-top budget) gave the drawn
+fine bank at most 15 MHz of the top of the band at ss_cold, from 2.5387
+GHz down to 2.524 GHz. The core's widened wiring (section 6) had already
+taken 11.9 MHz, and the drawn fine bank took far more than its share, so
+the fixed C3 was cut to bring the top back. The table below lists the top
+of the band at ss_cold (range bench, code (0,0)) at each step. The rows
+marked trial were single range runs at ss_cold outside CI on a working
+copy with only the change named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 35
+
+   * - Macro
+     - Top at ss_cold (GHz)
+     - Run
+   * - Core extracted before its wiring was widened, C3 halves 8.0 um
+     - 2.5387
+     - the figure that the architecture's budget starts from
+   * - Core widened, fine bank and bias schematic, C3 8.0 um
+     - 2.5268
+     - clean-clone run of e3578c9
+   * - The same with C3 7.9 um
+     - 2.5370
+     - trial
+   * - Fine bank drawn with 2 um units, C3 8.0 um
+     - 2.4880
+     - range at ss_cold on bfa275e
+   * - Fine bank drawn with 2 um units, C3 7.65 um and 7.6 um
+     - 2.5210 and 2.5256
+     - trials
+   * - Fine bank drawn with 2.8 um by 2 um units, bias drawn, C3 7.5 um
+     - 2.5266
+     - clean-clone run of 9c6c79e
+
+C3 moves the top by about 10 MHz for each 0.1 um of the halves' side. The
+drawn bank with 2 um units cost 38.9 MHz against its 15 MHz share, and the
+2.8 um units, which the span over the coarse step needed, about 9 MHz
+more. The cut from 8.0 to 7.5 um gives back those and the core wiring's
+11.9 MHz, and leaves 2.6 MHz above 2.524 GHz and 41.7 MHz above the
+specification's 2.485 GHz. The later consumers of the budget (the
+receive pair and the 75 ohm load) must therefore come back from the C3
+bank, as the architecture already plans for the load-pull and
+receive-mode rows. At tt the macro then gives +5.39 dBm and 11.57 mW at
+C3 7.9 um with the schematic banks (tx at tt, trial), against +5.43 dBm
+and 11.66 mW at 8.0 um, and the device voltage at ff_hot with VPA 0.8 V
+stays at 1.897 V (stress, trial).

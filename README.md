@@ -128,9 +128,10 @@ Two commands set everything up on a fresh machine of this kind:
 
 | Command | What it does |
 |---|---|
-| `make sim CORNER=ss TEMP=-40 VPA=0.7` | builds the logic, draws the core and runs the tx bench of the whole macro at one point (CORNER is tt, ss or ff) |
-| `make test` | builds the logic, the core and the logic flow, runs the project's own tests, then `signoff run` whole on each configuration in signoff/, prints signoff/pending, and ends on a line 'N passed, N failed' |
+| `make sim CORNER=ss TEMP=-40 VPA=0.7` | builds the logic, draws the core, the fine bank and the bias and runs the tx bench of the whole macro at one point (CORNER is tt, ss or ff) |
+| `make test` | builds the logic, the three drawn blocks and the logic flow, runs the project's own tests, then `signoff run` whole on each configuration in signoff/, prints signoff/pending, and ends on a line 'N passed, N failed' |
 | `make core` | draws haudo_core in Magic and runs its DRC, LVS and extraction through signoff (`make core-gds` draws it alone, and writes build/core/haudo_core.gds and the extracted netlist with merged fingers that every sign-off simulation of the core reads) |
+| `make fine-gds`, `make bias-gds` | draw haudo_fine_bank and haudo_bias and write their extracted netlists (build/fine, build/bias); `signoff run signoff/haudo_fine_bank.toml` and `signoff run signoff/haudo_bias.toml` check each block alone |
 | `make selftest` | runs the production test mode against the real-number model in Icarus, and the reset test on the RTL and on the routed netlist |
 | `make pnr` | takes haudo_ctrl through the stock OpenROAD flow (sky130hd, slow and fast corners) into build/pnr |
 | `make range-sweep` | runs the model bench at the three corners, the model at all 1024 codes and a subset of 156 codes on transistors at tt, and writes doc/range_sweep.csv (34 CPU minutes and 6 minutes on 8 cores on revision ce18ec0) |
@@ -152,9 +153,9 @@ machine's image carries. .ci/run installs the Debian packages it uses.
 | rtl/ | haudo_ctrl, synthesisable SystemVerilog |
 | model/ | haudo_rf_model, the real-number model of the analog blocks, and its network package |
 | flow/ | the OpenROAD flow configuration, constraints and hooks of haudo_ctrl |
-| layout/ | the Magic script that draws haudo_core |
+| layout/ | the Magic scripts that draw haudo_core, haudo_fine_bank and haudo_bias, their flat extractions and the finger and string merges |
 | bench/ | ngspice decks, the command benches and the Icarus benches |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the macro and each drawn block), their limits and the pending list |
 | tests/ | the project's own tests, their cases and planted faults |
 | doc/ | datasheet, design notes, design review record, attempts at missed limits |
 

@@ -156,22 +156,27 @@ project's own checks with its limit and the least, typical and greatest
 figure over the corners and points that were run, and where the worst one
 lies. Typical is the tt corner at 27 C (tt at -40 and 85 C is counted in
 the least and greatest only). The source says whether a figure comes from
-transistors with the drawn core extracted (every other block from its
-schematic with estimated wire loads), from a block bench, from the model
-or from the logic. All figures come from the clean-clone `.ci/run` of
-revision e3578c9, in which 232 project test cases passed and none failed,
-and both sign-off configurations ended in SIGNOFF PASS with every planted
-fault caught.
+transistors with the core, the fine bank and the bias extracted (every
+other block from its schematic with estimated wire loads), from a block
+bench, from the model or from the logic. All figures come from the
+clean-clone `.ci/run` of revision 70b220f, in which RUN_CASES project test
+cases passed and none failed. The configurations of the macro, the core
+and the bias ended in SIGNOFF PASS with every planted fault caught, and
+the fine bank's in SIGNOFF OPEN, because its own row fine_bank_floor is
+missed and stands in signoff/pending.
 
 .. include:: datasheet_rows.rst
 
-At the typical corner the macro settles on code (6,12) for 2.4412 GHz
-with +5.43 dBm out, 32.5% drain efficiency and 11.66 mW from both
-supplies (tx, the same run). The VPA centre tap ripples by 16.7 mV peak to
-peak there. The eight tt mismatch samples draw 11.31 to 11.68 mW and give
-HD2 of -72.7 dBc at worst. Output power is lowest at the slow process and
-85 C, +3.92 dBm with 25.3% drain efficiency. Start-up from EN takes
-46.6 ns at worst, at the slow process and 85 C.
+At the typical corner the macro settles on code (5,28) for 2.4401 GHz
+with +5.22 dBm out, 32.2% drain efficiency and 11.28 mW from both
+supplies (tx, the same run). The VPA centre tap ripples by 16.4 mV peak to
+peak there. The eight tt mismatch samples draw 11.05 to 11.46 mW and give
+HD2 of -74.9 dBc at worst. Output power is lowest at the slow process and
+85 C, +3.13 dBm with 23.7% drain efficiency. Start-up from EN takes
+67.5 ns at worst, at the slow process and 85 C. The drawn bias settles
+VGB more slowly than its schematic did, which added about 11 ns at tt
+(startup at tt on revision 88e74b2, 35.5 ns against 24.6 ns with the bias
+simulated from its schematic).
 
 The real-number model (model/haudo_rf_model.sv) solves the transformer
 network for the zero-phase frequency of Z31 with C1 = C_fixed +
@@ -229,8 +234,9 @@ the tx window went from 100 to 60 carrier periods and the logic gained its
 REFCLK gate. At tt and VPA 0.7 V the tx bench read +5.398 dBm and 11.340 mW
 before and +5.401 dBm and 11.346 mW after. The sweep was not rerun after
 the core's wiring was widened and the bias replica grew to eight fingers,
-after which the tx bench reads +5.43 dBm and 11.66 mW at the same point
-(clean-clone run of e3578c9).
+nor after the fine bank and the bias were drawn and C3 was cut, after
+which the tx bench reads +5.22 dBm and 11.28 mW at the same point
+(clean-clone run of 70b220f).
 
 .. image:: plots/vpa_sweep.png
 
@@ -239,14 +245,18 @@ model at every code and corner, with parameters from fresh model-bench
 runs, and the transistors at tt with the core extracted on 156 codes
 (doc/range_sweep.csv, made by bench/range_sweep.tcl on revision ce18ec0,
 and doc/plots/range_plot.tcl). The model stays within 0.068% of the
-transistors on every one of those codes.
+transistors on every one of those codes. The sweep was made before the
+fine bank and the bias were drawn and C3 was cut, and was not rerun. The
+band's edges at tt have since moved from 2.1705 and 2.647 GHz to 2.1458
+and 2.6373 GHz (range bench, clean-clone run of 70b220f).
 
 .. image:: plots/range_sweep.png
 
 The loop gain of the tank with the loop broken and the start-up from EN
 come from doc/plots/make_plots.tcl, which reruns the decks of the tank and
 startup benches at tt through signoff with the core extracted (revision
-7b7665c).
+7b7665c). They were not remade once the fine bank and the bias were drawn
+and C3 was cut.
 
 .. image:: plots/loop_gain.png
 
@@ -455,9 +465,24 @@ apart from 2.1 ns, which spares the noise source's time points.
        settling of VGB within 1% of its final value, from EN's 50% point.
    * - core
      - The drawn core alone in its own configuration, with the schematic
-       transformer, fine bank, bias, decoupling and buffer around it and no
-       logic. Started from EN at code (0,0); the frequency is taken over 64
+       transformer, fine bank (no wiring or mid-plate loads, since those
+       left the bank's schematic once it was drawn), bias, decoupling and
+       buffer around it and no logic. Started from EN at code (0,0); the
+       frequency is taken over 64
        carrier cycles from 100 ns once the amplitude has settled.
+   * - fine
+     - The drawn fine bank alone in its own configuration. The drains sit
+       at VPA with 0.5 V of AC on each in antiphase, the plate rail comes
+       from VPA through the bias block's own divider, and the 63 lines are
+       driven through 1 kohm. Prints the differential capacitance at
+       2.44 GHz with every line low (code 0) and every line high, and the
+       span between them.
+   * - bias (bias alone)
+     - The drawn bias alone in its own configuration. EN rises through
+       1 kohm at trim code 0, the pair's gates (two merged 128-finger
+       devices) hang on VGB through the gate winding's halves, and the
+       coarse plates load vpl. Prints the settling of VGB within 1% of
+       its final value from EN.
    * - pnoise
      - Phase-noise estimate from equation 5 of Peng et al. (IEEE JSSC 2017),
        with R_P1, Q_t and the noise factor from AC and .noise of a tank copy
@@ -481,6 +506,35 @@ highest current being at ss_cold (HAUDO Design Notes, section 6). The plot comes
 
 .. image:: plots/haudo_core_layout.png
 
+haudo_fine_bank measures 148.9 um by 192.8 um (28698 um2) and its
+extraction holds 2102.5 fF of wiring capacitance (signoff/haudo_fine_bank.toml,
+which passes DRC, LVS and extraction). Its 63 units and one dummy sit in an
+8 x 8 array, each unit with its four MIMs of 2.8 um by 2 um on a spine,
+its switch between the MIM pairs and its two plate strings of 11
+res_high_po segments beside them. Consecutive codes are spread over the
+array by a bit-interleaved table, so that every four codes cover the four
+quadrants. Neighbouring rows are mirrored and share their drain lines,
+vdp on the even row boundaries and vdn on the odd ones, fed from trunks on
+opposite sides of the array, so that the two nets never run side by side.
+The lines are 0.45 um of metal4 and the trunks narrow below each line to
+its current (40 uA RMS a unit at the top code). The fine lines leave on
+metal2 tracks at the top and bottom edges, and the side that faces the
+core is the top.
+
+.. image:: plots/haudo_fine_bank_layout.png
+
+haudo_bias measures 98.0 um by 102.5 um (10044 um2) and its extraction
+holds 403.1 fF of wiring capacitance (signoff/haudo_bias.toml, which passes
+DRC, LVS, extraction and its own settling row). The replica's eight
+fingers are interdigitated with the partner XMk in one guard ring, with a
+dummy at each end, the trim segments stand in one row with a dummy at each
+end, and the start-up, enable and cascode devices sit in one row with su,
+enb and pg on the tracks nearest to them, because 12 fF of wiring on su
+had slowed the settling from 65 to 110 ns. The VGB and vpl decoupling MIMs
+are at the top.
+
+.. image:: plots/haudo_bias_layout.png
+
 7.1 Logic
 ---------
 
@@ -500,10 +554,13 @@ of about 120 uA (OpenSTA estimate at tt without the gate).
 =========
 
 Every row of the specification is built and measured: the whole macro with
-its logic at every corner with the core extracted, the model and its
-agreement with the transistors, the production test against the model,
-the reset test on the routed netlist and the logic flow. The items still
-open stand in signoff/pending. The VPA decoupling takes about 0.16 mm2 of
+its logic at every corner with the core, the fine bank and the bias
+extracted, the model and its agreement with the transistors, the
+production test against the model, the reset test on the routed netlist
+and the logic flow. The items still open stand in signoff/pending. The
+drawn fine bank misses its own row, 90 fF at code 0, with 145.9 fF at tt,
+and spends about 48 MHz of the top of the band against the 15 MHz that
+the architecture allows it, which the cut of C3 gives back. The VPA decoupling takes about 0.16 mm2 of
 MIM, most of it a damped bank that keeps the bench's 1 nH supply from
 ringing, and the ripple at the centre tap exceeds the 10 mV aimed at in
 peak-to-peak terms. The prescaler's first stage relies on the buffer

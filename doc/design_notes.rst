@@ -555,6 +555,14 @@ and fix.
      - After reset, a second AC run no longer sees the first run's let
        vectors.
      - The code-0 figures are read back from the first plot (ac1).
+   * - The model bench stopped at ss_cold with c_fine_54_ff missing
+       (clean-clone run of 9c6c79e), and every model row there gave no
+       value.
+     - The operating point of fine code 54 needed gmin stepping, and
+       ngspice's note about it, written to stderr, landed inside the
+       figure's echo line, because both streams shared one pipe.
+     - Side-by-side runs keep stderr in a file of its own (NAME.err), and
+       the figures are read from stdout alone.
 
 4. Crossed corners
 ==================
@@ -1001,6 +1009,22 @@ MHz in the core bench). That is spent from the 54 MHz of band-top margin
 which the HAUDO Architecture (section 8.1, One band-top budget) shares
 among the blocks still to be drawn, and leaves 41.4 MHz above the limit.
 
+The drawn fine bank carries no DC current, only the displacement current
+of its MIMs. At the top code a unit's plates carry about 40 uA RMS (4.6 fF
+a side at the fundamental and third harmonic of the drain at ff_hot, an
+estimate from the drain swing, not a simulated current), so each 0.45 um
+metal4 drain line, which feeds at most 16 units, carries about 1.4 mA/um,
+and each trunk narrows below every line to the units it still feeds, all
+against the estimated 1.5 mA/um of metal4. These figures are for the 2 um
+units and were not redone for the 2.8 um units, whose plates carry about
+37% more current, about 1.9 mA/um in the fullest line, so the lines
+exceed the estimate by about a third.
+The drawn bias has no such table yet. Its device straps are 0.32 um of
+metal2, and XMpa's drain and source straps carry the whole replica
+current, up to 0.40 mA at ff_hot and trim code 7 (bias bench, clean-clone
+run of 9c6c79e), about 1.26 mA/um against the estimated 0.65 mA/um. Both
+stand in signoff/pending.
+
 7. Band-top budget
 ==================
 
@@ -1047,7 +1071,9 @@ more. The cut from 8.0 to 7.5 um gives back those and the core wiring's
 specification's 2.485 GHz. The later consumers of the budget (the
 receive pair and the 75 ohm load) must therefore come back from the C3
 bank, as the architecture already plans for the load-pull and
-receive-mode rows. At tt the macro then gives +5.39 dBm and 11.57 mW at
-C3 7.9 um with the schematic banks (tx at tt, trial), against +5.43 dBm
-and 11.66 mW at 8.0 um, and the device voltage at ff_hot with VPA 0.8 V
-stays at 1.897 V (stress, trial).
+receive-mode rows. The cut moves the rest of the macro little. At tt
+the macro gives +5.22 dBm, 32.2% and 11.28 mW (tx), against +5.43 dBm,
+32.5% and 11.66 mW before the blocks were drawn, the lowest output power
+is +3.13 dBm at ss_cold and 85 C (+3.92 dBm before), and the largest
+device voltage at ff_hot with VPA 0.8 V is 1.919 V (1.898 V before), all
+in the clean-clone run of 70b220f against that of e3578c9.

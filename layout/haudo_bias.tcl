@@ -184,6 +184,10 @@ proc mos_extent {cell} {
     return [list [expr {$x1 - 0.9}] $y1 [expr {$x2 + 0.9}] $y2]
 }
 
+# XMpa's straps carry the whole replica current, up to 0.40 mA at ff_hot
+# and trim code 7, so they are wide enough for 0.65 mA/um of metal2.
+set strap_w {xmpa 0.7}
+
 proc draw_mos {cell name x y nf gate drain source bulk} {
     place $cell $x $y $name
     set diffc [expr {[string match *pfet* $cell] ? "pdiffc" : "ndiffc"}]
@@ -226,9 +230,10 @@ proc draw_mos {cell name x y nf gate drain source bulk} {
         if {$k % 2} { lappend drains $s } else { lappend sources $s }
         incr k
     }
+    set strap [expr {[dict exists $::strap_w $name] ? [dict get $::strap_w $name] : 0.32}]
     if {$finger_w >= 0.9} {
-        set y_drain [expr {$y + $dy2 - 0.16}]
-        set y_source [expr {$y + $dy1 + 0.16}]
+        set y_drain [expr {$y + $dy2 - $strap / 2.0}]
+        set y_source [expr {$y + $dy1 + $strap / 2.0}]
     } else {
         if {$nf > 1} { error "haudo_bias.tcl: $name has fingers under 0.9 um and nf $nf" }
         set y_drain [expr {$y + ($dy1 + $dy2) / 2.0}]
@@ -236,9 +241,9 @@ proc draw_mos {cell name x y nf gate drain source bulk} {
     }
     foreach s $drains { via1 $s $y_drain }
     foreach s $sources { via1 $s $y_source }
-    hwire metal2 [expr {[lindex $drains 0] - 0.13}] [expr {$x_right + 0.13}] $y_drain 0.32
+    hwire metal2 [expr {[lindex $drains 0] - 0.13}] [expr {$x_right + 0.13}] $y_drain $strap
     if {[llength $sources] > 1} {
-        hwire metal2 [expr {[lindex $sources 0] - 0.13}] [expr {[lindex $sources end] + 0.13}] $y_source 0.32
+        hwire metal2 [expr {[lindex $sources 0] - 0.13}] [expr {[lindex $sources end] + 0.13}] $y_source $strap
     }
     via1 $x_right $y_drain
     pin $drain $x_right $y_drain

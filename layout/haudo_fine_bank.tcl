@@ -324,15 +324,15 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 
 # ---------------------------------------------------------------- drain lines and trunks
-# A unit's plates carry about 40 uA RMS at the top code (4.6 fF a side, the
-# fundamental and third harmonic of the drain at ff_hot), so a line of 16
-# units needs 0.43 um of metal4 at 1.5 mA/um and the top of a trunk, 63
-# units, 1.7 um. Each trunk narrows below every line it feeds. The lines end
+# A unit's plates carry about 55 uA RMS at the top code (6.3 fF a side, the
+# fundamental and third harmonic of the drain at ff_hot, scaled from 40 uA
+# for the 2 um units), so a line of 16 units needs 0.59 um of metal4 at
+# 1.5 mA/um and the top of a trunk, 63 units, 2.3 um. Each trunk narrows below every line it feeds. The lines end
 # at the last plate they serve, and vdp and vdn feed them from opposite
 # sides, so the two nets never run side by side.
-set unit_ma  0.04
+set unit_ma  0.055
 set metal4_ma_per_um 1.5
-set line_w   0.45
+set line_w   0.6
 set vdp_x    -1.6
 set vdn_x    [expr {$bank_w + 1.6}]
 set port_top [expr {$bank_h + 6.0}]

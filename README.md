@@ -39,14 +39,18 @@ are simulated from their schematics with estimated wire loads.
 The table below lists every row of the specification and of the
 project's own checks with its limit, the least, typical (tt, 27 C) and
 greatest figure over the corners and points that were run, where the
-worst one lies and where the figure comes from. haudo_core is drawn, and
-every transistor figure comes from its extracted netlist with parallel
-fingers merged, with every other block simulated from its schematic and
-estimated wire loads. All figures come from the clean-clone `.ci/run` of
-revision e3578c9, in which 232 project test cases passed and none failed,
-and both sign-off configurations ended in SIGNOFF PASS with every planted
-fault caught. The datasheet, doc/datasheet.rst, carries the same table
-(made by doc/datasheet_rows.tcl).
+worst one lies and where the figure comes from. haudo_core,
+haudo_fine_bank and haudo_bias are drawn, and every transistor figure comes
+from their extracted netlists (parallel fingers and the fine bank's plate
+strings merged), with the transformer, the buffer, the prescaler and the
+decoupling simulated from their schematics and estimated wire loads. All
+figures come from the clean-clone `.ci/run` of revision 70b220f, in which
+RUN_CASES project test cases passed and none failed. The configurations
+of the macro, the core and the bias ended in SIGNOFF PASS with every
+planted fault caught. The fine bank's ended in SIGNOFF OPEN, because its
+own row fine_bank_floor is missed (145.9 fF at tt against 90 fF) and
+stands in signoff/pending. The datasheet, doc/datasheet.rst, carries the
+same table (made by doc/datasheet_rows.tcl).
 
 | Row | Limit | Min | Typ | Max | Worst at | Source |
 |---|---|---|---|---|---|---|
@@ -92,35 +96,52 @@ fault caught. The datasheet, doc/datasheet.rst, carries the same table
 | Failed checks of the production test against the model, parameters from this corner's transistors | at most 0 | 0 | 0 | 0 | every point | model on extracted transistors |
 | Oscillation frequency at bank code (0,0), the top of the band, with the drawn core extracted | at least 2.485 GHz | 2.5276 | 2.647 | 2.7721 | ss_cold | core alone, extracted |
 
-At tt the macro settles on code (6,12) for 2.4412 GHz with +5.43 dBm,
-32.5% drain efficiency and 11.66 mW, and the eight tt mismatch samples
-draw 11.31 to 11.68 mW (tx). The bias replica is eight pair fingers, and
-the bias block draws about 175 uA from VDD at tt. The bias trim spans 0.60
-to 1.62 times its code-4 current with no reversal, VGB settles in 66 ns
-against 100 ns, and VPA rings back 6.3% at most (bias). From three forced
-states VGB settles within 70 ns against 200 ns (bias_start). Start-up
-from EN takes 18.6 to 34.0 ns at the three corners and 46.6 ns at worst
-at either end of the temperature range (ss, 85 C), each figure taken only
-from a settled carrier (startup). The tank has no unwanted zero-phase
-frequency, at any multiple of 360 degrees, up to 10 GHz at any corner
-(tank). The power-down current at ff_hot is 0.81 uA from the analog
-blocks and 0.44 uA from the routed logic with REFCLK running
-(powerdown). The model agrees with the transistors at (8,32) within 0.002
-to 0.046% over the corners, its fine step runs from 0.57 to 0.99 MHz,
-and the production test passes on the model at every corner (model). The
-test mode also fails a part whose fine bank lowers the count by less than
-20 from (0,0) to (0,63) or from (15,0) to (15,63), so a stuck or reversed
-fine bank fails. The smallest such move on the model is 36 counts, at
-ff_hot and coarse code 15 (model). On the 156
-codes of the range sweep at tt the model stays within 0.068% of the
-transistors (doc/range_sweep.csv, `make range-sweep` on revision
-ce18ec0).
+At tt the macro settles on code (5,28) for 2.4401 GHz with +5.22 dBm,
+32.2% drain efficiency and 11.28 mW, and the eight tt mismatch samples
+draw 11.05 to 11.46 mW (tx). The bias replica is eight pair fingers, and
+the bias block draws about 175 uA from VDD at tt. The bias trim spans 0.59
+to 1.62 times its code-4 current with no reversal, VGB settles in 80 ns at
+tt and 94 ns at ss_cold against 100 ns, and VPA rings back 6.3% at most
+(bias). From three forced states VGB settles within 94 ns against 200 ns
+(bias_start). Start-up from EN takes 25.9 to 52.1 ns at the three corners
+and 67.5 ns at worst at either end of the temperature range (ss, 85 C),
+each figure taken only from a settled carrier (startup). The tank has no
+unwanted zero-phase frequency, at any multiple of 360 degrees, up to
+10 GHz at any corner (tank). The power-down current at ff_hot is 0.81 uA
+from the analog blocks and 0.44 uA from the routed logic with REFCLK
+running (powerdown). The model agrees with the transistors at (8,32)
+within MODEL_ERR over the corners, its fine step runs from 0.64 to
+1.21 MHz, and the production test passes on the model at every corner
+(model). The test mode also fails a part whose fine bank lowers the count
+by less than 20 from (0,0) to (0,63) or from (15,0) to (15,63), so a stuck
+or reversed fine bank fails. The smallest such move on the model is
+42 counts, at ff_hot and coarse code 15 (model). The range sweep
+(doc/range_sweep.csv, `make range-sweep` on revision ce18ec0) was made
+before the fine bank and the bias were drawn and C3 was cut, and was not
+rerun. On its 156 codes at tt the model stayed within 0.068% of the
+transistors.
 
-The drawn core measures 99.4 um by 116.0 um (11528 um2) and its extraction
-holds 1320.3 fF of wiring capacitance (`make core`, which passes DRC, LVS
-and extraction). The routed logic holds 852 cells in 8167 um2 of cell
-area on a die of 23342 um2. The project's own open items stand in
-signoff/pending, which CI prints.
+The drawn blocks are listed below with their size and the wiring
+capacitance of their extractions (signoff's pex figure in the clean-clone
+run of 70b220f). Each passes DRC in KLayout and Magic, netgen LVS and
+extraction in its own configuration.
+
+| Block | Size (um) | Area (um2) | Wiring (fF) | Configuration |
+|---|---|---|---|---|
+| haudo_core | 99.4 x 116.0 | 11528 | 1320.3 | signoff/haudo_core.toml |
+| haudo_fine_bank | 148.9 x 192.8 | 28698 | 2102.5 | signoff/haudo_fine_bank.toml |
+| haudo_bias | 98.0 x 102.5 | 10044 | 403.1 | signoff/haudo_bias.toml |
+
+The fine bank's floorplan is set by its plate strings, two of 108 um of
+res_high_po a unit, and its drain wiring and mid plates put the code-0
+capacitance at 145.9 fF at tt, against 59.9 fF on the schematic with
+2 um units and its former mid-plate estimates. The top of
+the band at ss_cold then fell by about 48 MHz, against the 15 MHz that the
+HAUDO Architecture (section 8.1) allows the drawn bank, and C3 was cut to
+bring it back to 2.5266 GHz, 2.6 MHz above the 2.524 GHz of that budget
+(HAUDO Design Notes, section 7). The routed logic holds 852 cells in
+8167 um2 of cell area on a die of 23342 um2. The project's own open items
+stand in signoff/pending, which CI prints.
 
 ## Use
 

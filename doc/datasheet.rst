@@ -159,7 +159,7 @@ the least and greatest only). The source says whether a figure comes from
 transistors with the core, the fine bank and the bias extracted (every
 other block from its schematic with estimated wire loads), from a block
 bench, from the model or from the logic. All figures come from the
-clean-clone `.ci/run` of revision 70b220f, in which RUN_CASES project test
+clean-clone `.ci/run` of revision da40111, in which 258 project test
 cases passed and none failed. The configurations of the macro, the core
 and the bias ended in SIGNOFF PASS with every planted fault caught, and
 the fine bank's in SIGNOFF OPEN, because its own row fine_bank_floor is
@@ -167,12 +167,12 @@ missed and stands in signoff/pending.
 
 .. include:: datasheet_rows.rst
 
-At the typical corner the macro settles on code (5,28) for 2.4401 GHz
-with +5.22 dBm out, 32.2% drain efficiency and 11.28 mW from both
+At the typical corner the macro settles on code (5,27) for 2.4403 GHz
+with +5.23 dBm out, 32.2% drain efficiency and 11.28 mW from both
 supplies (tx, the same run). The VPA centre tap ripples by 16.4 mV peak to
 peak there. The eight tt mismatch samples draw 11.05 to 11.46 mW and give
-HD2 of -74.9 dBc at worst. Output power is lowest at the slow process and
-85 C, +3.13 dBm with 23.7% drain efficiency. Start-up from EN takes
+HD2 of -75.1 dBc at worst. Output power is lowest at the slow process and
+85 C, +2.90 dBm with 22.7% drain efficiency. Start-up from EN takes
 67.5 ns at worst, at the slow process and 85 C. The drawn bias settles
 VGB more slowly than its schematic did, which added about 11 ns at tt
 (startup at tt on revision 88e74b2, 35.5 ns against 24.6 ns with the bias
@@ -181,8 +181,8 @@ simulated from its schematic).
 The real-number model (model/haudo_rf_model.sv) solves the transformer
 network for the zero-phase frequency of Z31 with C1 = C_fixed +
 coarse_scale x C_coarse(code) + fine_scale x C_fine(code), the bank tables
-coming from AC runs of the extracted core and of the fine bank at each
-code. The model bench fits the four parameters to the transistor
+coming from AC runs of the extracted core and of the extracted fine bank
+at each code. The model bench fits the four parameters to the transistor
 frequencies at the four outer codes and compares the model with the
 transistors at (8,32), a code the fit never sees. Its parameters at each
 corner are listed below (model bench, the same run).
@@ -198,26 +198,26 @@ corner are listed below (model bench, the same run).
      - (8,32) transistors / model (GHz)
      - Start-up (ns)
    * - tt
-     - 277.66
-     - 325.06
-     - 0.901
-     - 0.921
-     - 2.36956 / 2.36909
-     - 26.2
+     - 208.19
+     - 320.78
+     - 0.926
+     - 0.942
+     - 2.34934 / 2.34834
+     - 37.2
    * - ss_cold
-     - 234.63
-     - 379.57
-     - 0.924
-     - 0.938
-     - 2.25143 / 2.25039
-     - 39.0
+     - 136.54
+     - 380.02
+     - 0.956
+     - 0.969
+     - 2.23777 / 2.23639
+     - 61.5
    * - ff_hot
-     - 285.69
-     - 293.46
-     - 0.888
-     - 0.911
-     - 2.49760 / 2.49766
-     - 24.2
+     - 250.86
+     - 278.30
+     - 0.901
+     - 0.919
+     - 2.47111 / 2.47029
+     - 28.1
 
 The start-up time in the model is from EN to 90% of the settled RFOUT peak
 at (15,63), with the oscillation started by the benches' charge kicks. The
@@ -235,8 +235,8 @@ REFCLK gate. At tt and VPA 0.7 V the tx bench read +5.398 dBm and 11.340 mW
 before and +5.401 dBm and 11.346 mW after. The sweep was not rerun after
 the core's wiring was widened and the bias replica grew to eight fingers,
 nor after the fine bank and the bias were drawn and C3 was cut, after
-which the tx bench reads +5.22 dBm and 11.28 mW at the same point
-(clean-clone run of 70b220f).
+which the tx bench reads +5.23 dBm and 11.28 mW at the same point
+(clean-clone run of da40111).
 
 .. image:: plots/vpa_sweep.png
 
@@ -247,8 +247,8 @@ runs, and the transistors at tt with the core extracted on 156 codes
 and doc/plots/range_plot.tcl). The model stays within 0.068% of the
 transistors on every one of those codes. The sweep was made before the
 fine bank and the bias were drawn and C3 was cut, and was not rerun. The
-band's edges at tt have since moved from 2.1705 and 2.647 GHz to 2.1458
-and 2.6373 GHz (range bench, clean-clone run of 70b220f).
+band's edges at tt have since moved from 2.1705 and 2.647 GHz to 2.1452
+and 2.6364 GHz (range bench, clean-clone run of da40111).
 
 .. image:: plots/range_sweep.png
 
@@ -321,9 +321,10 @@ backwards, fails even when its outer codes reach the band edges.
    * - Count at (15,0) less count at (15,63)
      - at least 20
 
-In the model bench runs of revision 9ad2c08 (model, parameters from the
-extracted core and the schematic banks), the part passed at every corner.
-The table below lists the fine bank's move of the count at each coarse end.
+In the model bench runs of the clean-clone run of revision da40111 (model,
+parameters from the extracted core, fine bank and bias), the part passed at
+every corner. The table below lists the fine bank's move of the count at
+each coarse end.
 
 .. list-table::
    :header-rows: 1
@@ -332,14 +333,14 @@ The table below lists the fine bank's move of the count at each coarse end.
      - (0,0) less (0,63)
      - (15,0) less (15,63)
    * - tt
-     - 58
-     - 40
+     - 69
+     - 47
    * - ss_cold
-     - 61
-     - 43
+     - 74
+     - 51
    * - ff_hot
-     - 53
-     - 37
+     - 60
+     - 41
 
 A window whose DIVOUT never arrives or stops ends after a time-out of 16
 REFCLK cycles. Its count reads 4095 and TEST_PASS stays low, so a dead
@@ -507,8 +508,8 @@ highest current being at ss_cold (HAUDO Design Notes, section 6). The plot comes
 .. image:: plots/haudo_core_layout.png
 
 haudo_fine_bank measures 148.9 um by 192.8 um (28698 um2) and its
-extraction holds 2102.5 fF of wiring capacitance (signoff/haudo_fine_bank.toml,
-which passes DRC, LVS and extraction). Its 63 units and one dummy sit in an
+extraction holds 2108.1 fF of wiring capacitance
+(signoff/haudo_fine_bank.toml, which passes DRC, LVS and extraction). Its 63 units and one dummy sit in an
 8 x 8 array, each unit with its four MIMs of 2.8 um by 2 um on a spine,
 its switch between the MIM pairs and its two plate strings of 11
 res_high_po segments beside them. Consecutive codes are spread over the
@@ -516,15 +517,15 @@ array by a bit-interleaved table, so that every four codes cover the four
 quadrants. Neighbouring rows are mirrored and share their drain lines,
 vdp on the even row boundaries and vdn on the odd ones, fed from trunks on
 opposite sides of the array, so that the two nets never run side by side.
-The lines are 0.45 um of metal4 and the trunks narrow below each line to
-its current (40 uA RMS a unit at the top code). The fine lines leave on
+The lines are 0.6 um of metal4 and the trunks narrow below each line to
+its current (about 55 uA RMS a unit at the top code, an estimate). The fine lines leave on
 metal2 tracks at the top and bottom edges, and the side that faces the
 core is the top.
 
 .. image:: plots/haudo_fine_bank_layout.png
 
 haudo_bias measures 98.0 um by 102.5 um (10044 um2) and its extraction
-holds 403.1 fF of wiring capacitance (signoff/haudo_bias.toml, which passes
+holds 404.7 fF of wiring capacitance (signoff/haudo_bias.toml, which passes
 DRC, LVS, extraction and its own settling row). The replica's eight
 fingers are interdigitated with the partner XMk in one guard ring, with a
 dummy at each end, the trim segments stand in one row with a dummy at each
@@ -558,7 +559,7 @@ its logic at every corner with the core, the fine bank and the bias
 extracted, the model and its agreement with the transistors, the
 production test against the model, the reset test on the routed netlist
 and the logic flow. The items still open stand in signoff/pending. The
-drawn fine bank misses its own row, 90 fF at code 0, with 145.9 fF at tt,
+drawn fine bank misses its own row, 90 fF at code 0, with 147.2 fF at tt,
 and spends about 48 MHz of the top of the band against the 15 MHz that
 the architecture allows it, which the cut of C3 gives back. The VPA decoupling takes about 0.16 mm2 of
 MIM, most of it a damped bank that keeps the bench's 1 nH supply from

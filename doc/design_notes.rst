@@ -1010,20 +1010,25 @@ which the HAUDO Architecture (section 8.1, One band-top budget) shares
 among the blocks still to be drawn, and leaves 41.4 MHz above the limit.
 
 The drawn fine bank carries no DC current, only the displacement current
-of its MIMs. At the top code a unit's plates carry about 40 uA RMS (4.6 fF
-a side at the fundamental and third harmonic of the drain at ff_hot, an
-estimate from the drain swing, not a simulated current), so each 0.45 um
-metal4 drain line, which feeds at most 16 units, carries about 1.4 mA/um,
-and each trunk narrows below every line to the units it still feeds, all
-against the estimated 1.5 mA/um of metal4. These figures are for the 2 um
-units and were not redone for the 2.8 um units, whose plates carry about
-37% more current, about 1.9 mA/um in the fullest line, so the lines
-exceed the estimate by about a third.
-The drawn bias has no such table yet. Its device straps are 0.32 um of
-metal2, and XMpa's drain and source straps carry the whole replica
-current, up to 0.40 mA at ff_hot and trim code 7 (bias bench, clean-clone
-run of 9c6c79e), about 1.26 mA/um against the estimated 0.65 mA/um. Both
-stand in signoff/pending.
+of its MIMs. At the top code a unit's plates carry about 55 uA RMS
+(6.3 fF a side at the fundamental and third harmonic of the drain at
+ff_hot, an estimate from the drain swing and not a simulated current), so
+each 0.6 um metal4 drain line, which feeds at most 16 units, carries about
+1.47 mA/um, and each trunk narrows below every line to the units it still
+feeds, all against the estimated 1.5 mA/um of metal4. The lines were
+0.45 um wide for the 2 um units, which carried about 40 uA each.
+
+The drawn bias carries the replica current, up to 0.40 mA at ff_hot and
+trim code 7 (bias bench, clean-clone run of 9c6c79e), through XMpa, XRx
+and the replica. XMpa's drain and source straps are 0.7 um of metal2
+(0.57 mA/um), and each half of the replica carries 0.20 mA in straps of
+0.32 um (0.63 mA/um), both within the estimated 0.65 mA/um. The pin stubs
+from the devices to the metal3 tracks are 0.26 um of metal2, so those of
+vdd and vx carry about 1.5 mA/um and those of vgb and vss at each replica
+half about 0.77 mA/um, and the 0.3 um metal2 trunks of vdd and vss up to
+1.3 mA/um. These exceed the estimate and stand in signoff/pending. A first
+widening of the stubs shorted vgb to a neighbouring net and was taken
+back.
 
 7. Band-top budget
 ==================
@@ -1062,18 +1067,21 @@ copy with only the change named.
    * - Fine bank drawn with 2.8 um by 2 um units, bias drawn, C3 7.5 um
      - 2.5266
      - clean-clone run of 9c6c79e
+   * - The same with the fine bank's drain lines 0.6 um wide
+     - 2.5258
+     - clean-clone run of da40111
 
 C3 moves the top by about 10 MHz for each 0.1 um of the halves' side. The
 drawn bank with 2 um units cost 38.9 MHz against its 15 MHz share, and the
 2.8 um units, which the span over the coarse step needed, about 9 MHz
 more. The cut from 8.0 to 7.5 um gives back those and the core wiring's
-11.9 MHz, and leaves 2.6 MHz above 2.524 GHz and 41.7 MHz above the
+11.9 MHz, and leaves 1.8 MHz above 2.524 GHz and 40.8 MHz above the
 specification's 2.485 GHz. The later consumers of the budget (the
 receive pair and the 75 ohm load) must therefore come back from the C3
 bank, as the architecture already plans for the load-pull and
 receive-mode rows. The cut moves the rest of the macro little. At tt
-the macro gives +5.22 dBm, 32.2% and 11.28 mW (tx), against +5.43 dBm,
+the macro gives +5.23 dBm, 32.2% and 11.28 mW (tx), against +5.43 dBm,
 32.5% and 11.66 mW before the blocks were drawn, the lowest output power
-is +3.13 dBm at ss_cold and 85 C (+3.92 dBm before), and the largest
+is +2.90 dBm at ss_cold and 85 C (+3.92 dBm before), and the largest
 device voltage at ff_hot with VPA 0.8 V is 1.919 V (1.898 V before), all
-in the clean-clone run of 70b220f against that of e3578c9.
+in the clean-clone run of da40111 against that of e3578c9.

@@ -43,3 +43,7 @@ floor was estimated at about 93 fF with 2 um units, from the classes
 removed above. The row needs a bank whose plate bias does not take the
 area of two 108 um strings a unit, or a unit with a smaller off-state
 capacitance, which is a change of the circuit.
+
+The drain lines were then widened from 0.45 to 0.6 um for the 2.8 um
+units' plate current, and the figure is 147.2 fF at tt, 154.7 fF at
+ss_cold and 139.4 fF at ff_hot (clean-clone run of da40111).

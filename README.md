@@ -44,59 +44,61 @@ haudo_fine_bank and haudo_bias are drawn, and every transistor figure comes
 from their extracted netlists (parallel fingers and the fine bank's plate
 strings merged), with the transformer, the buffer, the prescaler and the
 decoupling simulated from their schematics and estimated wire loads. All
-figures come from the clean-clone `.ci/run` of revision 70b220f, in which
-RUN_CASES project test cases passed and none failed. The configurations
+figures come from the clean-clone `.ci/run` of revision da40111, in which
+258 project test cases passed and none failed. The configurations
 of the macro, the core and the bias ended in SIGNOFF PASS with every
 planted fault caught. The fine bank's ended in SIGNOFF OPEN, because its
-own row fine_bank_floor is missed (145.9 fF at tt against 90 fF) and
+own row fine_bank_floor is missed (147.2 fF at tt against 90 fF) and
 stands in signoff/pending. The datasheet, doc/datasheet.rst, carries the
 same table (made by doc/datasheet_rows.tcl).
 
 | Row | Limit | Min | Typ | Max | Worst at | Source |
 |---|---|---|---|---|---|---|
-| Output power into 50 ohm at 2.44 GHz, VPA 0.7 V | at least 0 dBm | 3.9206 | - | 6.3 | ss_cold temp=85 vpa=0.7 | transistors, core extracted |
-| Output power into 50 ohm at 2.44 GHz, VPA 0.7 V, 27 C | at least 0 dBm | 5.4303 | 5.4303 | 5.4303 | tt vpa=0.7 | transistors, core extracted |
-| Drain efficiency at 2.44 GHz, VPA 0.7 V | at least 15 % | 25.332 | - | 38.456 | ss_cold temp=85 vpa=0.7 | transistors, core extracted |
-| Total supply power, VPA 0.7 V | at most 12 mW | 11.663 | 11.663 | 11.663 | tt vpa=0.7 | transistors, core extracted |
-| Oscillator cycles per prescaler output cycle, whole macro | at least 31.9, at most 32.1 | 31.999 | - | 32.001 | ff_hot temp=-40 vpa=0.7 | transistors, core extracted |
-| Second harmonic at the output, mismatch samples | at most -30 dBc | -78.277 | - | -72.683 | tt sample 6 | transistors, core extracted |
-| Lowest frequency of the four extreme bank codes | at most 2.400 GHz | 2.0522 | 2.1705 | 2.2997 | ff_hot | transistors, core extracted |
-| Highest frequency of the four extreme bank codes | at least 2.485 GHz | 2.5268 | 2.647 | 2.7722 | ss_cold | transistors, core extracted |
-| Smallest fine step over every coarse code | at least 0.3 MHz | 0.565 | 0.61523 | 0.65857 | ff_hot | model on extracted transistors |
-| Largest fine step over every coarse code | at most 3.0 MHz | 0.84172 | 0.93326 | 0.98855 | ss_cold | model on extracted transistors |
+| Output power into 50 ohm at 2.44 GHz, VPA 0.7 V | at least 0 dBm | 2.8952 | - | 6.2735 | ss_cold temp=85 vpa=0.7 | transistors, core, fine bank and bias extracted |
+| Output power into 50 ohm at 2.44 GHz, VPA 0.7 V, 27 C | at least 0 dBm | 5.2265 | 5.2265 | 5.2265 | tt vpa=0.7 | transistors, core, fine bank and bias extracted |
+| Drain efficiency at 2.44 GHz, VPA 0.7 V | at least 15 % | 22.73 | - | 38.178 | ss_cold temp=85 vpa=0.7 | transistors, core, fine bank and bias extracted |
+| Total supply power, VPA 0.7 V | at most 12 mW | 11.282 | 11.282 | 11.282 | tt vpa=0.7 | transistors, core, fine bank and bias extracted |
+| Oscillator cycles per prescaler output cycle, whole macro | at least 31.9, at most 32.1 | 31.999 | - | 32 | ff_hot temp=-40 vpa=0.7 | transistors, core, fine bank and bias extracted |
+| Second harmonic at the output, mismatch samples | at most -30 dBc | -78.89 | - | -75.052 | tt sample 6 | transistors, core, fine bank and bias extracted |
+| Lowest frequency of the four extreme bank codes | at most 2.400 GHz | 2.0312 | 2.1452 | 2.2706 | ff_hot | transistors, core, fine bank and bias extracted |
+| Highest frequency of the four extreme bank codes | at least 2.485 GHz | 2.5258 | 2.6364 | 2.7519 | ss_cold | transistors, core, fine bank and bias extracted |
+| Smallest fine step over every coarse code | at least 0.3 MHz | 0.63788 | 0.71453 | 0.77453 | ff_hot | model on extracted transistors |
+| Largest fine step over every coarse code | at most 3.0 MHz | 1.0299 | 1.1358 | 1.2083 | ss_cold | model on extracted transistors |
 | Fine steps that lower the code's frequency order | at most 0 | 0 | 0 | 0 | every point | model on extracted transistors |
-| Fine span over the largest coarse step | at least 1.0 | 1.0667 | 1.1582 | 1.2703 | ff_hot | model on extracted transistors |
-| Model against transistors, frequency at mid code | at most 0.2 % | 0.0021652 | 0.019997 | 0.045904 | ss_cold | model on extracted transistors |
-| Enable to 90% of final output amplitude | at most 200 ns | 18.579 | 24.564 | 34.043 | ss_cold | transistors, core extracted |
-| Frequency after start-up, lower tank mode | at least 2.0 GHz, at most 3.0 GHz | 2.5277 | 2.6471 | 2.7723 | ff_hot | transistors, core extracted |
+| Fine span over the largest coarse step | at least 1.0 | 1.195 | 1.3264 | 1.4626 | ff_hot | model on extracted transistors |
+| Model against transistors, frequency at mid code | at most 0.2 % | 0.032912 | 0.042373 | 0.061353 | ss_cold | model on extracted transistors |
+| Enable to 90% of final output amplitude | at most 200 ns | 25.887 | 35.188 | 52.13 | ss_cold | transistors, core, fine bank and bias extracted |
+| Frequency after start-up, lower tank mode | at least 2.0 GHz, at most 3.0 GHz | 2.5261 | 2.6364 | 2.7521 | ff_hot | transistors, core, fine bank and bias extracted |
 | Phase margin of the self-biased buffer loop | at least 45 deg | 79.718 | 89.536 | 95.524 | ss_cold | buffer block, schematic |
 | Enable to settled buffer self-bias | at most 200 ns | 9.8361 | 13.525 | 14.818 | ss_cold | buffer block, schematic |
-| Power-down current from both supplies | at most 10 uA | 1.2437 | - | 1.2437 | ff_hot | transistors, core extracted |
+| Power-down current from both supplies | at most 10 uA | 1.2495 | - | 1.2495 | ff_hot | transistors, core, fine bank and bias extracted |
 | Failed checks of the test-mode bench against the model | at most 0 | 0 | 0 | 0 | tt | RTL and routed netlist, Icarus |
 | Outputs unknown after reset, gate-level netlist in Icarus | at most 0 | 0 | 0 | 0 | tt | RTL and routed netlist, Icarus |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 3.882 | 3.882 | 3.882 | tt | routed logic, OpenSTA |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1242 | 0.1242 | 0.1242 | tt | routed logic, OpenSTA |
 | Routing violations after detailed routing | at most 0 | 0 | 0 | 0 | tt | routed logic, OpenSTA |
-| Phase noise at 1 MHz offset, estimate from .noise and the LTV equation | at most -110 dBc/Hz (stretch) | -119.52 | -119.52 | -119.52 | tt | estimate, core extracted |
-| Drain efficiency at 2.44 GHz, VPA 0.7 V, 27 C | at least 25 % (stretch) | 32.509 | 32.509 | 32.509 | tt vpa=0.7 | transistors, core extracted |
-| Largest loop gain at any unwanted zero-phase frequency up to 10 GHz, extreme codes | at most 0.5 | 0 | 0 | 0 | every point | AC, core extracted |
-| Smallest carrier to DIVOUT ratio of the four extreme codes | at least 31.9 | 32 | 32 | 32 | ss_cold | transistors, core extracted |
-| Largest carrier to DIVOUT ratio of the four extreme codes | at most 32.1 | 32 | 32 | 32.001 | ss_cold | transistors, core extracted |
-| Largest \|V_GS\|, \|V_GD\| or \|V_DS\| of the pair and every bank switch, EN to code (0,0) then (15,63) | at most 1.98 V | 1.7216 | - | 1.8975 | ff_hot vpa=0.8 | transistors, core extracted |
-| Replica current at trim code 0 over code 4 | at most 0.65 | 0.5961 | 0.5981 | 0.5981 | tt | bias block, core extracted |
-| Replica current at trim code 7 over code 4 | at least 1.5 | 1.596 | 1.6086 | 1.6245 | ss_cold | bias block, core extracted |
-| Trim steps that fail to raise the replica current, codes 0 to 7 | at most 0 | 0 | 0 | 0 | every point | bias block, core extracted |
-| EN to VGB within 1% of its final value, trim code 0, pair gates as load | at most 100 ns | 65.802 | 66.288 | 66.288 | tt | bias block, core extracted |
-| VDD and EN rising together in 20 ns: middle of the ramp to VGB within 1% of final, trim code 0 | at most 200 ns | 72.09 | 73.579 | 73.579 | tt | bias block, core extracted |
-| Mirror gate and VGB released from VDD/2 at EN: VGB within 1% of final, trim code 0 | at most 200 ns | 14.606 | 48.446 | 60.9 | ff_hot | bias block, core extracted |
-| Mirror gate released from VSS and VGB from VDD at EN: VGB within 1% of final, trim code 0 | at most 200 ns | 51.193 | 62.745 | 69.605 | ff_hot | bias block, core extracted |
-| VPA ring-back after a 12 mA load step, as a share of the dip | at most 10 % | 4.9836 | 4.9836 | 6.2823 | ss_cold | bias block, core extracted |
-| Total supply power over the tt mismatch samples, VPA 0.7 V | at most 12 mW | 11.313 | - | 11.682 | tt sample 3 | transistors, core extracted |
-| Enable to 90% of final output amplitude, both ends of the temperature range | at most 200 ns | 14.235 | - | 46.628 | ss_cold temp=85 | transistors, core extracted |
+| Phase noise at 1 MHz offset, estimate from .noise and the LTV equation | at most -110 dBc/Hz (stretch) | -119.46 | -119.46 | -119.46 | tt | estimate, core, fine bank and bias extracted |
+| Drain efficiency at 2.44 GHz, VPA 0.7 V, 27 C | at least 25 % (stretch) | 32.185 | 32.185 | 32.185 | tt vpa=0.7 | transistors, core, fine bank and bias extracted |
+| Largest loop gain at any unwanted zero-phase frequency up to 10 GHz, extreme codes | at most 0.5 | 0 | 0 | 0 | every point | AC, core, fine bank and bias extracted |
+| Smallest carrier to DIVOUT ratio of the four extreme codes | at least 31.9 | 31.999 | 32 | 32 | ss_cold | transistors, core, fine bank and bias extracted |
+| Largest carrier to DIVOUT ratio of the four extreme codes | at most 32.1 | 32 | 32 | 32.002 | ss_cold | transistors, core, fine bank and bias extracted |
+| Largest \|V_GS\|, \|V_GD\| or \|V_DS\| of the pair and every bank switch, EN to code (0,0) then (15,63) | at most 1.98 V | 1.673 | - | 1.9187 | ff_hot vpa=0.8 | transistors, core, fine bank and bias extracted |
+| Replica current at trim code 0 over code 4 | at most 0.65 | 0.5936 | 0.59823 | 0.59823 | tt | bias block, bias and core extracted |
+| Replica current at trim code 7 over code 4 | at least 1.5 | 1.6083 | 1.6083 | 1.6227 | tt | bias block, bias and core extracted |
+| Trim steps that fail to raise the replica current, codes 0 to 7 | at most 0 | 0 | 0 | 0 | every point | bias block, bias and core extracted |
+| EN to VGB within 1% of its final value, trim code 0, pair gates as load | at most 100 ns | 69.494 | 79.949 | 93.799 | ss_cold | bias block, bias and core extracted |
+| VDD and EN rising together in 20 ns: middle of the ramp to VGB within 1% of final, trim code 0 | at most 200 ns | 70.176 | 81.745 | 93.277 | ss_cold | bias block, bias and core extracted |
+| Mirror gate and VGB released from VDD/2 at EN: VGB within 1% of final, trim code 0 | at most 200 ns | 0.4558 | 51.29 | 58.304 | ff_hot | bias block, bias and core extracted |
+| Mirror gate released from VSS and VGB from VDD at EN: VGB within 1% of final, trim code 0 | at most 200 ns | 62.341 | 67.177 | 68.049 | ff_hot | bias block, bias and core extracted |
+| VPA ring-back after a 12 mA load step, as a share of the dip | at most 10 % | 4.9843 | 4.9843 | 6.2833 | ss_cold | bias block, bias and core extracted |
+| Total supply power over the tt mismatch samples, VPA 0.7 V | at most 12 mW | 11.052 | - | 11.46 | tt sample 4 | transistors, core, fine bank and bias extracted |
+| Enable to 90% of final output amplitude, both ends of the temperature range | at most 200 ns | 20.859 | - | 67.49 | ss_cold temp=85 | transistors, core, fine bank and bias extracted |
 | Failed checks of the production test against the model, parameters from this corner's transistors | at most 0 | 0 | 0 | 0 | every point | model on extracted transistors |
-| Oscillation frequency at bank code (0,0), the top of the band, with the drawn core extracted | at least 2.485 GHz | 2.5276 | 2.647 | 2.7721 | ss_cold | core alone, extracted |
+| Oscillation frequency at bank code (0,0), the top of the band, with the drawn core extracted | at least 2.485 GHz | 2.5879 | 2.7108 | 2.8394 | ss_cold | core alone, extracted |
+| Differential capacitance of the fine bank at code 0 and 2.44 GHz, from AC, bank alone | at most 90 fF, missed | 139.42 | 147.22 | 154.72 | ss_cold | fine bank alone, extracted |
+| EN to VGB within 1% of its final value, trim code 0, the pair's gate capacitance as load, bias alone | at most 100 ns | 68.641 | 79.245 | 93.259 | ss_cold | bias alone, extracted |
 
-At tt the macro settles on code (5,28) for 2.4401 GHz with +5.22 dBm,
+At tt the macro settles on code (5,27) for 2.4403 GHz with +5.23 dBm,
 32.2% drain efficiency and 11.28 mW, and the eight tt mismatch samples
 draw 11.05 to 11.46 mW (tx). The bias replica is eight pair fingers, and
 the bias block draws about 175 uA from VDD at tt. The bias trim spans 0.59
@@ -110,12 +112,12 @@ unwanted zero-phase frequency, at any multiple of 360 degrees, up to
 10 GHz at any corner (tank). The power-down current at ff_hot is 0.81 uA
 from the analog blocks and 0.44 uA from the routed logic with REFCLK
 running (powerdown). The model agrees with the transistors at (8,32)
-within MODEL_ERR over the corners, its fine step runs from 0.64 to
+within 0.033 to 0.061% over the corners, its fine step runs from 0.64 to
 1.21 MHz, and the production test passes on the model at every corner
 (model). The test mode also fails a part whose fine bank lowers the count
 by less than 20 from (0,0) to (0,63) or from (15,0) to (15,63), so a stuck
 or reversed fine bank fails. The smallest such move on the model is
-42 counts, at ff_hot and coarse code 15 (model). The range sweep
+41 counts, at ff_hot and coarse code 15 (model). The range sweep
 (doc/range_sweep.csv, `make range-sweep` on revision ce18ec0) was made
 before the fine bank and the bias were drawn and C3 was cut, and was not
 rerun. On its 156 codes at tt the model stayed within 0.068% of the
@@ -123,22 +125,22 @@ transistors.
 
 The drawn blocks are listed below with their size and the wiring
 capacitance of their extractions (signoff's pex figure in the clean-clone
-run of 70b220f). Each passes DRC in KLayout and Magic, netgen LVS and
+run of da40111). Each passes DRC in KLayout and Magic, netgen LVS and
 extraction in its own configuration.
 
 | Block | Size (um) | Area (um2) | Wiring (fF) | Configuration |
 |---|---|---|---|---|
 | haudo_core | 99.4 x 116.0 | 11528 | 1320.3 | signoff/haudo_core.toml |
-| haudo_fine_bank | 148.9 x 192.8 | 28698 | 2102.5 | signoff/haudo_fine_bank.toml |
-| haudo_bias | 98.0 x 102.5 | 10044 | 403.1 | signoff/haudo_bias.toml |
+| haudo_fine_bank | 148.9 x 192.8 | 28698 | 2108.1 | signoff/haudo_fine_bank.toml |
+| haudo_bias | 98.0 x 102.5 | 10044 | 404.7 | signoff/haudo_bias.toml |
 
 The fine bank's floorplan is set by its plate strings, two of 108 um of
 res_high_po a unit, and its drain wiring and mid plates put the code-0
-capacitance at 145.9 fF at tt, against 59.9 fF on the schematic with
+capacitance at 147.2 fF at tt, against 59.9 fF on the schematic with
 2 um units and its former mid-plate estimates. The top of
 the band at ss_cold then fell by about 48 MHz, against the 15 MHz that the
 HAUDO Architecture (section 8.1) allows the drawn bank, and C3 was cut to
-bring it back to 2.5266 GHz, 2.6 MHz above the 2.524 GHz of that budget
+bring it back to 2.5258 GHz, 1.8 MHz above the 2.524 GHz of that budget
 (HAUDO Design Notes, section 7). The routed logic holds 852 cells in
 8167 um2 of cell area on a die of 23342 um2. The project's own open items
 stand in signoff/pending, which CI prints.
@@ -196,28 +198,31 @@ tests/test_core_extract.tcl holds the merged netlist to signoff's own
 per-finger extraction. `make test` prints the wall and CPU time of each
 configuration and each bench.
 
-In the clean-clone `.ci/run` of revision e3578c9 on 8 cores, the whole
-run took 17.1 minutes. `make pnr` took 2.9 minutes (4.2 CPU minutes). The
-two sign-off configurations ran side by side for 13.3 minutes and 73.9
-CPU minutes, faults included, well within the 200 CPU minutes that let a
-2-core machine finish inside CI's 120 minutes. The spec runs of
+The drawn fine bank's own extraction holds each plate string as 11
+segments with a node between each, 1408 in all, and ran the whole-macro
+benches 3.7 times slower, so `make fine-gds` merges each string into two
+sections (layout/merge_series.tcl), which the macro's benches read at
+about 13% over the cost of the schematic bank (range at tt). The drawn
+bias's extraction, with its fingers merged and named after the schematic
+(`make bias-gds`), cost nothing measurable (startup at tt).
+
+In the clean-clone `.ci/run` of revision da40111 on 8 cores, the whole
+run took 51.3 minutes and 288.2 CPU minutes. `make pnr` took 5.1 minutes
+(7.8 CPU minutes). The four sign-off configurations ran side by side for
+44.5 minutes and 278.6 CPU minutes, faults included. The spec runs of
 signoff/haudo.toml took, in CPU minutes by the run folders' times, tx
-34.0, model 17.2, startup 11.2, range 7.4, stress 4.9, powerdown 2.2,
-pnoise 1.0 and the others under 1 each, and the drawn core's bench 3.3.
-`.ci/run` ends by printing the wall and CPU time of the whole `make test`.
-In its clean-clone run of revision 488986f, whose figures matched those of
-e3578c9, it printed 16.5 minutes and 75.2 CPU minutes.
-A later clean-clone run, of revision 6fd62de on the same 8-core machine,
-gave the same figures (doc/datasheet_rows.tcl on its run folder
-differs from the committed table only in the revision line) and passed
-232 cases, but printed 53.6 minutes and 311.9 CPU minutes; its two
-sign-off configurations took 302.5 CPU minutes against 73.9 in the run of
-e3578c9, 4.1 times as much for the same work, and `make sim` run alone
-afterwards took 3.6 minutes against 1.6 on revision 5222cfd, so the host
-ran slower then. The clean-clone run of revision a4a7d86 after it, with
-the same figures again, printed 45.3 minutes and 260.3 CPU minutes. At that
-speed the run is over the 200 CPU minutes, which is listed in
-signoff/pending as ci-cpu-time.
+139.1, model 66.4, startup 38.5, range 28.8, stress 18.1, powerdown 5.5,
+pnoise 3.2 and the others under 2 each, and the drawn core's bench 12.0.
+The same benches took 34.0, 17.2, 11.2, 7.4 and 4.9 CPU minutes in the
+clean-clone run of revision e3578c9, whose whole run took 17.1 minutes,
+before the fine bank and the bias were drawn. The merged fine bank accounts for about 13%
+of the difference, and the rest is the host, which ran the same work at
+4.1 times the CPU time in the clean-clone run of revision 6fd62de
+(311.9 CPU minutes, figures identical to those of e3578c9) and at 3.5
+times in that of revision a4a7d86 (260.3 CPU minutes). At this host's
+speed the run is over the 200 CPU minutes that a 2-core machine allows,
+which is listed in signoff/pending as ci-cpu-time, and no bench was cut
+for it.
 Every planted fault runs in CI, the fine-unit fault's three model-bench
 runs among them.
 

@@ -13,12 +13,12 @@ Vdd    vdd    0  {vdd}
 
 * ---------------------------------------------------------------- plate rail
 XMpl   pltop  vdd  vpa  0  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRl1a  pltop  sl1  0  sky130_fd_pr__res_high_po w=1 l=12
-XRl1b  sl1    sl2  0  sky130_fd_pr__res_high_po w=1 l=12
-XRl1c  sl2    sl3  0  sky130_fd_pr__res_high_po w=1 l=12
-XRl1d  sl3    sl4  0  sky130_fd_pr__res_high_po w=1 l=12
-XRl1e  sl4    vpl  0  sky130_fd_pr__res_high_po w=1 l=12
-XRl2   vpl    0    0  sky130_fd_pr__res_high_po w=1 l=12
+XRl1a  pltop  sl1  0  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRl1b  sl1    sl2  0  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRl1c  sl2    sl3  0  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRl1d  sl3    sl4  0  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRl1e  sl4    vpl  0  sky130_fd_pr__res_high_po w=0.69 l=7.97
+XRl2   vpl    0    0  sky130_fd_pr__res_high_po w=0.69 l=7.97
 XCl    vpl    0       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ---------------------------------------------------------------- fine lines

@@ -15,7 +15,7 @@ if {![file exists $vvp]} {
 }
 
 work_folder cosim
-file copy -force [file join $root tests cases haudo_rf_stub.spice] $work
+file copy -force [file join $root bench haudo_rf_loads.spice] $work
 
 # top level with the project root filled in, as signoff does for decks
 write_file [file join $work haudo.spice] \

@@ -5,7 +5,7 @@ HAUDO logic levels through d_cosim
 * Run from a folder holding the kit-free stand-in; ROOT is substituted by
 * the test script. Pins: EN 1, COARSE 0101, FINE from the parameter, TRIM 100.
 .param vdd=1.8 fine_code=37
-.include haudo_rf_stub.spice
+.include haudo_rf_loads.spice
 .include haudo.spice
 
 Vdd  vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * ============================================================================
-* haudo_rf_stub.spice  Line loads standing in for the analog blocks
+* haudo_rf_loads.spice  Line loads in place of the analog blocks
 * ============================================================================
 .subckt haudo_rf vpa vdd vss rfout divout en_rf coarse0 coarse1 coarse2 coarse3
 + trim0 trim1 trim2

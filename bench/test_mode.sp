@@ -7,7 +7,7 @@ HAUDO production test through the macro netlist, logic only
 * 2.6 GHz divided by 32. TEST rises at 200 ns with WIN 0, and the counts
 * are read on TEST_SDO once TEST_DONE has risen.
 * The pins have a tester's 100 ps edges and the step is at most 20 ps, so
-* time points fall inside every input edge as the logic's bridges see it.
+* that time points fall inside every input edge.
 .include $ROOT/spice/haudo.spice
 .include $ROOT/bench/haudo_rf_loads.spice
 

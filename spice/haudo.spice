@@ -142,7 +142,10 @@ Xrf VPA VDD VSS RFOUT DIVOUT i_en_rf i_coarse0 i_coarse1 i_coarse2 i_coarse3
 + haudo_rf
 
 * ---------------------------------------------------------------- models
-.model haudo_adc adc_bridge in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01}
+* One threshold at half of VDD. With a band between two thresholds, ngspice
+* puts a time point inside it on an input edge, and the RTL takes the step
+* through the unknown state as a second edge.
+.model haudo_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 + rise_delay=1p fall_delay=1p
 .model haudo_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + t_rise=50p t_fall=50p input_load=1f

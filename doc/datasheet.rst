@@ -356,11 +356,21 @@ after the returned gate has fallen, when the count no longer moves. RST_N
 is released through two flip-flops in each clock domain. The self-checking
 bench that covers this procedure is described in section 6.
 
+The production test also runs through the macro's own netlist in ngspice
+(test_mode bench, section 6), with the logic in d_cosim, line loads in
+place of the analog blocks, DIVOUT from a clean 81.25 MHz source and
+WIN 0. In the clean-clone run of revision REVISION, the four counts read
+on TEST_SDO equal the DIVOUT edges in their windows (40 each) at every
+corner. The test has not been run with the analog blocks as transistors,
+because its 9.3 us would take about 2.5 hours of CPU at the whole macro's
+speed of about 1 s per simulated ns.
+
 6. Verification benches
 =======================
 
 Every transistor bench instantiates the whole macro with haudo_ctrl running
-as RTL in ngspice's d_cosim, feeds VPA and VDD through 1 nH and 0.2 ohm,
+as RTL in ngspice's d_cosim, which reads each logic input at half of VDD,
+feeds VPA and VDD through 1 nH and 0.2 ohm,
 drives every logic pin through 1 kohm with 50 ps edges, clocks REFCLK at
 32 MHz, loads RFOUT with 50 ohm and DIVOUT with a kit flip-flop clock pin and
 20 fF. In the startup bench the oscillation starts from the antenna
@@ -419,6 +429,16 @@ apart from 2.1 ns, which spares the noise source's time points.
        Icarus at all 1024 codes for the fine-step figures, is compared with
        the transistors at (8,32), and carries the production test at the
        corner, which must pass the part.
+   * - test_mode
+     - The macro's top level with haudo_ctrl in d_cosim and line loads in
+       place of the analog blocks, its pins through 1 kohm with 100 ps
+       edges, DIVOUT from a clean 81.25 MHz source and a largest step of
+       20 ps. TEST rises at 200 ns with WIN 0, and once TEST_DONE has
+       risen 48 cycles of TEST_SCK at 10 MHz read the counts. Each window
+       is found from its code change on the first fine line. It opens on
+       the ninth REFCLK edge and lasts 16 cycles, and the DIVOUT rising
+       edges inside it are counted. Prints the largest difference between
+       a count and its edges.
    * - selftest
      - The production test logic against the model in Icarus, on
        fourteen written parameter sets (a part in the band, the band short

@@ -31,6 +31,7 @@ set sources {
     buffer            "buffer block, schematic"
     core              "core alone, extracted"
     model             "model on extracted transistors"
+    test_mode         "macro netlist, RTL in d_cosim, no analog blocks"
     selftest          "RTL and routed netlist, Icarus"
     flow              "routed logic, OpenSTA"
     haudo_bias/bias   "bias alone, extracted"

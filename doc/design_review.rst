@@ -313,3 +313,25 @@ run that covers it.
        RLC tank at -40 and 85 C); tests/test_tank_measure.tcl (a second
        resonator behind a delay of one period, at -360 degrees);
        doc/plots/loop_gain.png and startup.png
+
+5. Findings on the macro's netlist
+==================================
+
+The case below was found on the shipped top level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Through spice/haudo.spice the production test read 129, 2104, 1536
+       and 0 against 40 DIVOUT edges, because the bridge's 20 mV band sent
+       every input edge through X.
+     - medium
+     - One bridge threshold, half of VDD.
+     - test_mode_counts at every corner

@@ -117,7 +117,10 @@ within 0.033 to 0.061% over the corners, its fine step runs from 0.64 to
 (model). The test mode also fails a part whose fine bank lowers the count
 by less than 20 from (0,0) to (0,63) or from (15,0) to (15,63), so a stuck
 or reversed fine bank fails. The smallest such move on the model is
-41 counts, at ff_hot and coarse code 15 (model). The range sweep
+41 counts, at ff_hot and coarse code 15 (model). Run through the macro's
+own netlist, with the logic in d_cosim, line loads in place of the analog
+blocks and a clean DIVOUT, the production test reads counts on TEST_SDO
+that equal the DIVOUT edges in their windows at every corner (test_mode). The range sweep
 (doc/range_sweep.csv, `make range-sweep` on revision ce18ec0) was made
 before the fine bank and the bias were drawn and C3 was cut, and was not
 rerun. On its 156 codes at tt the model stayed within 0.068% of the

@@ -1,12 +1,12 @@
 HAUDO startup, enable to 90% amplitude at code (0,0)
 * ============================================================================
-* startup.sp  Start-up from EN at the lowest loop gain
+* startup.sp  Start-up from EN at code (0,0)
 * ============================================================================
-* Code (0,0) has the lowest R_P1 and the lowest loop gain. The oscillation
-* grows from the antenna's thermal noise alone. t90 counts only when the
-* amplitude has settled over the last 20 ns of the run. At ss and 85 C,
-* the slowest point, the amplitude is within 2% of its final value from
-* 50 ns and within 0.2% from 100 ns (a 240 ns run), so 120 ns is enough.
+* The oscillation grows from the antenna's thermal noise alone. t90 counts
+* only when the amplitude has settled over the last 20 ns of the run. At ss
+* and 85 C, the slowest point, the amplitude is within 2% of its final
+* value from 50 ns and within 0.2% from 100 ns (a 240 ns run), so 120 ns
+* is enough.
 .include $ROOT/spice/haudo_rf.spice
 .include $ROOT/spice/haudo.spice
 .include $ROOT/bench/pins.spice

@@ -76,7 +76,9 @@ and no pin may be driven outside its allowed range in any mode.
    * - TRIM[2:0]
      - input
      - VSS to VDD
-     - gate-bias trim, code 4 nominal
+     - gate-bias trim, code 4 nominal. At code 0 the macro does not start
+       within 200 ns at the slow corner and 85 C, and not at all there at
+       VPA 0.6 V.
    * - DIVOUT
      - output
      - VSS to VDD
@@ -172,9 +174,10 @@ with +5.23 dBm out, 32.2% drain efficiency and 11.28 mW from both
 supplies (tx, the same run). The VPA centre tap ripples by 16.4 mV peak to
 peak there. The eight tt mismatch samples draw 11.05 to 11.46 mW and give
 HD2 of -75.1 dBc at worst. Output power is lowest at the slow process and
-85 C, +2.90 dBm with 22.7% drain efficiency. Start-up from EN takes
-67.5 ns at worst, at the slow process and 85 C. The drawn bias settles
-VGB more slowly than its schematic did, which added about 11 ns at tt
+85 C, +2.90 dBm with 22.7% drain efficiency. Start-up from EN at code
+(0,0) takes 67.5 ns at worst, at the slow process and 85 C, and start-up
+is slower at codes toward (15,63). The drawn bias settles VGB more slowly
+than its schematic did, which added about 11 ns at tt
 (startup at tt on revision 88e74b2, 35.5 ns against 24.6 ns with the bias
 simulated from its schematic).
 
@@ -262,10 +265,13 @@ and C3 was cut.
 
 .. image:: plots/startup.png
 
-A coarse step settles in about 25 ns, because each unit's plates recharge
-through 40 kohm against 120 fF. DIVOUT can give one edge shortly after EN
-rises, before the oscillation starts, as the buffer's bias comes up. The
-ADPLL must ignore DIVOUT for 200 ns after EN rises, the start-up limit.
+A step of one coarse bit settles in about 25 ns. A jump across most of the
+coarse range at once, such as from code 0 to 15, can stop the carrier at
+the slow corner until the switched plates have settled, and DIVOUT stops
+with it, so the ADPLL must not count DIVOUT across such a jump. DIVOUT
+can give one edge shortly after EN rises, before the oscillation starts,
+as the buffer's bias comes up. The ADPLL must ignore DIVOUT for 200 ns
+after EN rises, the start-up limit.
 
 5. Production test
 ==================
@@ -404,13 +410,12 @@ apart from 2.1 ns, which spares the noise source's time points.
        within 2%. The band edges are printed only when every window is
        settled and every ratio lies within 31.9 to 32.1.
    * - startup
-     - EN rises at code (0,0), where the loop gain is lowest. The time from
-       the EN pin's 50% point to the first RFOUT peak at 90% of the final
-       amplitude (the peak over 100 to 120 ns) is reported, with the
-       frequency over 40 cycles from 100 ns. The time is void unless the
-       amplitude stays within 2% over the last 20 ns of the run and the
-       5 ns before them, and above 0.1 V. An own row runs it at -40 and
-       85 C at every corner.
+     - EN rises at code (0,0). The time from the EN pin's 50% point to
+       the first RFOUT peak at 90% of the final amplitude (the peak over
+       100 to 120 ns) is reported, with the frequency over 40 cycles from
+       100 ns. The time is void unless the amplitude stays within 2% over
+       the last 20 ns of the run and the 5 ns before them, and above 0.1 V.
+       An own row runs it at -40 and 85 C at every corner.
    * - powerdown
      - EN stays low and the prescaler's formerly dynamic nodes start at
        mid-supply. The current from both supplies is averaged over 200 to

@@ -105,11 +105,12 @@ the bias block draws about 175 uA from VDD at tt. The bias trim spans 0.59
 to 1.62 times its code-4 current with no reversal, VGB settles in 80 ns at
 tt and 94 ns at ss_cold against 100 ns, and VPA rings back 6.3% at most
 (bias). From three forced states VGB settles within 94 ns against 200 ns
-(bias_start). Start-up from EN takes 25.9 to 52.1 ns at the three corners
-and 67.5 ns at worst at either end of the temperature range (ss, 85 C),
-each figure taken only from a settled carrier (startup). The tank has no
-unwanted zero-phase frequency, at any multiple of 360 degrees, up to
-10 GHz at any corner (tank). The power-down current at ff_hot is 0.81 uA
+(bias_start). Start-up from EN at code (0,0) takes 25.9 to 52.1 ns at the
+three corners and 67.5 ns at worst at either end of the temperature range
+(ss, 85 C), each figure taken only from a settled carrier (startup).
+Start-up is slower at codes toward (15,63). The tank has no unwanted
+zero-phase frequency, at any multiple of 360 degrees, up to 10 GHz at any
+corner (tank). The power-down current at ff_hot is 0.81 uA
 from the analog blocks and 0.44 uA from the routed logic with REFCLK
 running (powerdown). The model agrees with the transistors at (8,32)
 within 0.033 to 0.061% over the corners, its fine step runs from 0.64 to

@@ -161,7 +161,7 @@ the least and greatest only). The source says whether a figure comes from
 transistors with the core, the fine bank and the bias extracted (every
 other block from its schematic with estimated wire loads), from a block
 bench, from the model or from the logic. All figures come from the
-clean-clone `.ci/run` of revision da40111, in which 258 project test
+clean-clone `.ci/run` of revision 4214283, in which 269 project test
 cases passed and none failed. The configurations of the macro, the core
 and the bias ended in SIGNOFF PASS with every planted fault caught, and
 the fine bank's in SIGNOFF OPEN, because its own row fine_bank_floor is
@@ -239,7 +239,7 @@ before and +5.401 dBm and 11.346 mW after. The sweep was not rerun after
 the core's wiring was widened and the bias replica grew to eight fingers,
 nor after the fine bank and the bias were drawn and C3 was cut, after
 which the tx bench reads +5.23 dBm and 11.28 mW at the same point
-(clean-clone run of da40111).
+(clean-clone run of 4214283).
 
 .. image:: plots/vpa_sweep.png
 
@@ -251,7 +251,7 @@ and doc/plots/range_plot.tcl). The model stays within 0.068% of the
 transistors on every one of those codes. The sweep was made before the
 fine bank and the bias were drawn and C3 was cut, and was not rerun. The
 band's edges at tt have since moved from 2.1705 and 2.647 GHz to 2.1452
-and 2.6364 GHz (range bench, clean-clone run of da40111).
+and 2.6364 GHz (range bench, clean-clone run of 4214283).
 
 .. image:: plots/range_sweep.png
 
@@ -327,7 +327,7 @@ backwards, fails even when its outer codes reach the band edges.
    * - Count at (15,0) less count at (15,63)
      - at least 20
 
-In the model bench runs of the clean-clone run of revision da40111 (model,
+In the model bench runs of the clean-clone run of revision 4214283 (model,
 parameters from the extracted core, fine bank and bias), the part passed at
 every corner. The table below lists the fine bank's move of the count at
 each coarse end.
@@ -365,7 +365,7 @@ bench that covers this procedure is described in section 6.
 The production test also runs through the macro's own netlist in ngspice
 (test_mode bench, section 6), with the logic in d_cosim, line loads in
 place of the analog blocks, DIVOUT from a clean 81.25 MHz source and
-WIN 0. In the clean-clone run of revision REVISION, the four counts read
+WIN 0. In the clean-clone run of revision 4214283, the four counts read
 on TEST_SDO equal the DIVOUT edges in their windows (40 each) at every
 corner. The test has not been run with the analog blocks as transistors,
 because its 9.3 us would take about 2.5 hours of CPU at the whole macro's

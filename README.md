@@ -44,8 +44,8 @@ haudo_fine_bank and haudo_bias are drawn, and every transistor figure comes
 from their extracted netlists (parallel fingers and the fine bank's plate
 strings merged), with the transformer, the buffer, the prescaler and the
 decoupling simulated from their schematics and estimated wire loads. All
-figures come from the clean-clone `.ci/run` of revision da40111, in which
-258 project test cases passed and none failed. The configurations
+figures come from the clean-clone `.ci/run` of revision 4214283, in which
+269 project test cases passed and none failed. The configurations
 of the macro, the core and the bias ended in SIGNOFF PASS with every
 planted fault caught. The fine bank's ended in SIGNOFF OPEN, because its
 own row fine_bank_floor is missed (147.2 fF at tt against 90 fF) and
@@ -94,8 +94,9 @@ same table (made by doc/datasheet_rows.tcl).
 | Total supply power over the tt mismatch samples, VPA 0.7 V | at most 12 mW | 11.052 | - | 11.46 | tt sample 4 | transistors, core, fine bank and bias extracted |
 | Enable to 90% of final output amplitude, both ends of the temperature range | at most 200 ns | 20.859 | - | 67.49 | ss_cold temp=85 | transistors, core, fine bank and bias extracted |
 | Failed checks of the production test against the model, parameters from this corner's transistors | at most 0 | 0 | 0 | 0 | every point | model on extracted transistors |
+| Largest difference between a production-test count on TEST_SDO and the DIVOUT edges in its window, macro netlist with the logic in d_cosim | at most 1 | 0 | 0 | 0 | every point | macro netlist, RTL in d_cosim, no analog blocks |
 | Oscillation frequency at bank code (0,0), the top of the band, with the drawn core extracted | at least 2.485 GHz | 2.5879 | 2.7108 | 2.8394 | ss_cold | core alone, extracted |
-| Differential capacitance of the fine bank at code 0 and 2.44 GHz, from AC, bank alone | at most 90 fF, missed | 139.42 | 147.22 | 154.72 | ss_cold | fine bank alone, extracted |
+| Differential capacitance of the fine bank at code 0 and 2.44 GHz, from AC, bank alone | at most 90 fF, missed | 139.4 | 147.22 | 154.72 | ss_cold | fine bank alone, extracted |
 | EN to VGB within 1% of its final value, trim code 0, the pair's gate capacitance as load, bias alone | at most 100 ns | 68.641 | 79.245 | 93.259 | ss_cold | bias alone, extracted |
 
 At tt the macro settles on code (5,27) for 2.4403 GHz with +5.23 dBm,
@@ -121,15 +122,15 @@ or reversed fine bank fails. The smallest such move on the model is
 41 counts, at ff_hot and coarse code 15 (model). Run through the macro's
 own netlist, with the logic in d_cosim, line loads in place of the analog
 blocks and a clean DIVOUT, the production test reads counts on TEST_SDO
-that equal the DIVOUT edges in their windows at every corner (test_mode). The range sweep
-(doc/range_sweep.csv, `make range-sweep` on revision ce18ec0) was made
-before the fine bank and the bias were drawn and C3 was cut, and was not
-rerun. On its 156 codes at tt the model stayed within 0.068% of the
+that equal the DIVOUT edges in their windows at every corner
+(test_mode). The range sweep (doc/range_sweep.csv, `make range-sweep` on
+revision ce18ec0) was made before the fine bank and the bias were drawn
+and C3 was cut, and was not rerun. On its 156 codes at tt the model stayed within 0.068% of the
 transistors.
 
 The drawn blocks are listed below with their size and the wiring
 capacitance of their extractions (signoff's pex figure in the clean-clone
-run of da40111). Each passes DRC in KLayout and Magic, netgen LVS and
+run of 4214283). Each passes DRC in KLayout and Magic, netgen LVS and
 extraction in its own configuration.
 
 | Block | Size (um) | Area (um2) | Wiring (fF) | Configuration |
@@ -210,23 +211,17 @@ about 13% over the cost of the schematic bank (range at tt). The drawn
 bias's extraction, with its fingers merged and named after the schematic
 (`make bias-gds`), cost nothing measurable (startup at tt).
 
-In the clean-clone `.ci/run` of revision da40111 on 8 cores, the whole
-run took 51.3 minutes and 288.2 CPU minutes. `make pnr` took 5.1 minutes
-(7.8 CPU minutes). The four sign-off configurations ran side by side for
-44.5 minutes and 278.6 CPU minutes, faults included. The spec runs of
+In the clean-clone `.ci/run` of revision 4214283 on 8 cores, the whole
+run took 21.6 minutes and 102.6 CPU minutes. `make pnr` took 3.3 minutes
+(5.0 CPU minutes). The four sign-off configurations ran side by side for
+16.9 minutes and 96.3 CPU minutes, faults included. The spec runs of
 signoff/haudo.toml took, in CPU minutes by the run folders' times, tx
-139.1, model 66.4, startup 38.5, range 28.8, stress 18.1, powerdown 5.5,
-pnoise 3.2 and the others under 2 each, and the drawn core's bench 12.0.
-The same benches took 34.0, 17.2, 11.2, 7.4 and 4.9 CPU minutes in the
-clean-clone run of revision e3578c9, whose whole run took 17.1 minutes,
-before the fine bank and the bias were drawn. The merged fine bank accounts for about 13%
-of the difference, and the rest is the host, which ran the same work at
-4.1 times the CPU time in the clean-clone run of revision 6fd62de
-(311.9 CPU minutes, figures identical to those of e3578c9) and at 3.5
-times in that of revision a4a7d86 (260.3 CPU minutes). At this host's
-speed the run is over the 200 CPU minutes that a 2-core machine allows,
-which is listed in signoff/pending as ci-cpu-time, and no bench was cut
-for it.
+41.0, model 18.9, startup 12.8, range 8.0, test_mode 7.2, stress 5.7,
+powerdown 2.4, pnoise 1.1 and the others under 1 each, and the drawn
+core's bench 4.2. On a slower day the same host took 288.2 CPU minutes
+for every bench but test_mode, with identical figures (clean-clone run of
+revision da40111, tx 139.1 and model 66.4), which is over the 200 CPU
+minutes that a 2-core machine allows. No bench was cut for it.
 Every planted fault runs in CI, the fine-unit fault's three model-bench
 runs among them.
 

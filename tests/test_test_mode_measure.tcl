@@ -23,7 +23,7 @@ proc levels {changes} {
     set points [list 0 [lindex $changes 1]]
     set level [lindex $changes 1]
     foreach {time value} [lrange $changes 2 end] {
-        lappend points [format %.4g $time] $level [format %.4g [expr {$time + 100e-12}]] $value
+        lappend points [format %.6g $time] $level [format %.6g [expr {$time + 100e-12}]] $value
         set level $value
     }
     return [join $points " "]
@@ -49,12 +49,12 @@ proc divout_edges {periods stop} {
     return $edges
 }
 
-proc divout_pwl {edges periods} {
+# 5 ns high, 100 ps edges
+proc divout_pwl {edges} {
     set points {0 0}
     foreach start $edges {
-        set half 5e-9
         lappend points [format %.6g $start] 0 [format %.6g [expr {$start + 100e-12}]] 1.8 \
-            [format %.6g [expr {$start + $half}]] 1.8 [format %.6g [expr {$start + $half + 100e-12}]] 0
+            [format %.6g [expr {$start + 5e-9}]] 1.8 [format %.6g [expr {$start + 5.1e-9}]] 0
     }
     return [join $points " "]
 }
@@ -129,7 +129,7 @@ proc deck_text {options} {
 
     return [string map [list MEASURE [file join $root bench test_mode_measure.spice] \
         SCK_START [format %.6g $sck_start] RUN_END [format %.6g $run_end] \
-        DIVOUT_PWL [divout_pwl $edges $periods] FTH0_PWL $fine_text \
+        DIVOUT_PWL [divout_pwl $edges] FTH0_PWL $fine_text \
         DONE_PWL $done_text SDO_PWL $sdo_text] $template]
 }
 

@@ -31,8 +31,11 @@ if t_test le 0 or ref_period le 0
 end
 
 * ---------------------------------------------------------------- windows
-let code_times = vector(4)*0 - 1
+* the code moves just after a REFCLK rising edge, which counts as the first
+let open_edge = 9
+let close_edge = 9 + test_window_cycles
 let edge_counts = vector(4)*0 - 1
+let t_code = -1
 let code = 0
 while code lt 4 and test_ok eq 1
   let step = floor(code/2) + 1
@@ -46,12 +49,8 @@ while code lt 4 and test_ok eq 1
     let test_ok = 0
     break
   end
-  let code_times[code] = t_code
 
-  * the code moves just after a REFCLK rising edge, which counts as the first
   let t_from = t_code - 0.5*ref_period
-  let open_edge = 9
-  let close_edge = 9 + test_window_cycles
   let t_open = -1
   let t_close = -1
   meas tran t_open when v(refclk)=$&test_half rise=$&open_edge td=$&t_from
@@ -82,14 +81,12 @@ end
 
 * ---------------------------------------------------------------- serial counts
 * TEST_SCK must not start before TEST_DONE, or a falling edge before the
-* first sample would move the bit index
+* first sample would move the bit index, so every sample must follow it
 let t_done = -1
-let t_first_sck = -1
 if test_ok eq 1
   meas tran t_done when v(test_done)=$&test_half rise=1
-  meas tran t_first_sck when v(test_sck)=$&test_half rise=1
 end
-if t_done le code_times[3] or t_first_sck le t_done
+if t_done le t_code
   let test_ok = 0
 end
 

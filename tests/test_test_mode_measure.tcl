@@ -79,8 +79,10 @@ proc expected_edges {edges} {
     return $counts
 }
 
-# TEST_SDO: bit 1 from TEST_DONE, each later bit from the falling edge of
-# TEST_SCK before its sample, mid_bit held at 0.9 V when given
+# TEST_SDO: bit 1 from TEST_DONE, each later bit from a quarter period
+# after the sample before it, mid_bit held at 0.9 V when given. The bit is
+# promised only at the rising edge, and moving it ahead of the falling edge
+# makes a measure that samples on the falling edge read the next bit.
 proc sdo_changes {counts done sck_start {mid_bit 0}} {
     set bits {}
     foreach count $counts {
@@ -94,13 +96,13 @@ proc sdo_changes {counts done sck_start {mid_bit 0}} {
         if {$index == 1} {
             set time $done
         } else {
-            set time [expr {$sck_start + ($index - 2)*20e-9 + 10e-9 + 0.5e-9}]
+            set time [expr {$sck_start + ($index - 2)*20e-9 + 5e-9}]
         }
         set level [expr {$index == $mid_bit ? 0.9 : 1.8*$bit}]
         lappend changes $time $level
         incr index
     }
-    lappend changes [expr {$sck_start + 47*20e-9 + 10.5e-9}] 0
+    lappend changes [expr {$sck_start + 47*20e-9 + 5e-9}] 0
     return $changes
 }
 
@@ -143,10 +145,7 @@ proc run_case {name options} {
     global work
     set path [file join $work $name.sp]
     write_file $path [deck_text $options]
-    if {[catch {exec ngspice -b $path 2>@1} output]} {
-        return -code error "ngspice failed: [string range $output end-300 end]"
-    }
-    return [figures_of $output]
+    return [run_ngspice $path]
 }
 
 proc check {name changes expect absent} {
